@@ -8,12 +8,13 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists top-typical test unit-test signoff pending
+.PHONY: all build netlists top-typical test unit-test signoff pending crossings
 all: build top-typical
 
-build: netlists cosim
+build: netlists cosim layout
 
 include mk/cosim.mk mk/logic.mk
+include mk/layout.mk
 
 netlists: $(NETLISTS)
 
@@ -41,6 +42,14 @@ signoff: build
 	  signoff run $$config 2>&1 | tee build/signoff_$$(basename $$config .toml).log; \
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
 	done
+
+# Shortest bench of each block at the crossings of the ranges, outside CI
+CROSSING_CORNERS := slow_cold_high_supply,fast_hot_low_supply,slow_res_low,fast_res_high
+CROSSING_BENCHES := comparator preamp headroom step corr_step
+
+crossings: build
+	set -o pipefail; signoff sim tb/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
+	    --out build/crossings 2>&1 | tee build/crossings.log
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -81,3 +81,15 @@ Tester procedure
 
 To trim one segment, latch k on code[9:6] with trim_start. The segment is trimmed in 28 cycles and the part
 returns to conversion with its new code, without a readout.
+
+Layout
+------
+
+The core (unit sources, cascodes and switches of the fifteen segments, the six LSB cells and the dummy, and both
+ladders) is drawn by layout/liltrim_core.tcl and measures 717 by 207 um. The LSB row lies in the middle with two
+rows of segment units above and two below, and every segment's units are spread about the array's centre so
+that a linear gradient cancels in each segment. The main and replica ladder resistors alternate in one row below
+the switches, with the replica's 2 pF MIM capacitor and the single vss return at its right end. The picture is
+made from the built GDS by layout/plot_core.py (`make layout-image`).
+
+.. image:: images/liltrim_core.png

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed against the requirements and the plan alone, by working concrete cases through it. A
-second reading of the plan added cases 10 to 13. Nothing was simulated in either review. The table
-keeps each failing case, its severity, the fix taken and the test or run that covers it.
+second reading of the plan added cases 10 to 13. Nothing was simulated in either review. Cases 14 to 21 come from
+the review of the first cut, which read its netlists, benches and pending list, a CI run of it and a trace of the
+trim at slow. The table keeps each failing case, its severity, the fix taken and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +78,9 @@ keeps each failing case, its severity, the fix taken and the test or run that co
      - A dead comparator (output stuck) gives codes 63 and 0, whose mean rounds to 32, exactly the nominal answer,
        so segment_trim and both function rows would pass without any trim.
      - blocks segment_trim
-     - The top bench narrows one unit source of segment 8 so that its correct code lies about 12 steps from 32.
+     - The top bench weakens bit 5 of segment 8's correction source so that its correct code lies about 12 steps
+       from 32. It first narrowed a unit source of segment 8, which names no device once the core is extracted
+       (case 18).
      - top bench (segment8_code printed)
    * - 11
      - The array's ground lead carries the ladders' current, which falls by 100 uA at each carry while the dump
@@ -100,3 +103,72 @@ keeps each failing case, its severity, the fix taken and the test or run that co
      - minor
      - Segment k uses trim_code[6k-1:6k-6], MSB at 6k-1, in the logic and the analog top alike.
      - logic test case full_trim_readout (read out, write back, compare every segment)
+   * - 14
+     - Trim at slow on the whole circuit with a 1 ns maximum step: trial 48 puts vout 0.26 mV above vref and the
+       preamplifier outputs 4.0 mV apart with the right sign, yet the latch reads "below" in both input orders, and
+       segment_trim reads 0.357 LSB. A 0.5 ns step with nothing else changed reads "above" and lands within
+       0.145 LSB. A sign-off figure rested on integration error.
+     - blocks segment_trim
+     - The top bench's settings are kept only after a run with half the maximum step and a tenth of reltol has
+       changed no decision, trimmed code or figure by more than a tenth of its margin. The deliberate offset of
+       segment 8 leaves every crossing at least 0.19 step from a trial code, and the bench prints the trace of
+       every trial. The comparator bench and the step benches carry their own records.
+     - top bench at every corner; doc/notes/top_convergence.rst; doc/notes/comparator_convergence.rst
+   * - 15
+     - The cascode bias vc is a 10 kOhm node and recovers over a few hundred ns; after seven segments switch
+       together the output is 0.45 LSB off from 50 to 400 ns, and vb recovers over about 1 us. Only the 511 to
+       512 carry was held to 40 ns.
+     - costs margin
+     - vc is a 2.5 kOhm node with 20 pF, and vb is driven by a low-impedance copy of the reference diode at
+       800 uA, which recovers in about 60 ns. The step bench holds 0 to 1023 and 1023 to 0 to 0.5 LSB in 40 ns,
+       judged against the level settled after an 8 us hold. The rise still misses at slow (55.9 ns) after three
+       recorded attempts and stays pending.
+     - step bench rows full_rise_settling and full_fall_settling; doc/notes/vc_kick.rst
+   * - 16
+     - Preamplifier at ff, 1.62 V, 105 C, res high: the input pair keeps 0.15 V from source to drain and the gain
+       falls to 8.1; the noise estimate is 58 to 113 uV against the 50 uV of the yield budget, and the offset sigma
+       of 1.01 mV from one set of 20 seeds is close to the 1.2 mV row.
+     - blocks trim_yield
+     - An hvt pair on a 200 uA tail with 11.5 kOhm loads and an NMOS sink on each output, and a latch pair of
+       12/1 um. Gain 14.3 to 21.7, time constant 3.9 to 5.8 ns and a noise estimate of 29 to 49 uV over the
+       corners, gain of at least 17 at the crossings, and an offset sigma of 0.67 and 0.76 mV at slow from two
+       sets of 20 seeds.
+     - preamp bench rows preamp_gain, preamp_tau and comparator_noise; comparator_offset; doc/crossings.rst
+   * - 17
+     - The comparator bench ramped one way only, so a memory of the last decision was folded into each sample's
+       offset and never seen. A memory of 0.065 mV at slow reads a trial 0.3 step below the crossing wrongly in
+       both orders.
+     - costs margin
+     - The bench ramps up and down and applies small inputs after 50 mV of the other sign. A switch shorts the
+       preamplifier outputs from the decision to the end of the strobe, which cut the memory after a 50 mV input
+       from 0.33 to 0.011 mV at slow.
+     - comparator bench row comparator_memory (0.02 mV) at every corner; doc/notes/comparator_memory.rst
+   * - 18
+     - The correction step at the landing code was 0.62 to 1.08 steps over the corners against a 0.2 step
+       allowance, because the M-2M ladder does not halve exactly in the kit's model.
+     - costs margin
+     - The correction source is 63 identical legs of a quarter LSB, bit k being 2^k legs, so every step of codes
+       28 to 40 lies within 0.9996 to 1.0005 steps at every corner.
+     - corr_step bench rows corr_step_min and corr_step_max; doc/notes/corr_step.rst
+   * - 19
+     - One CI run took 31 to 35 minutes (214 CPU minutes) before any layout, and the whole-circuit bench took 10
+       to 19 minutes a run. Of a run of the whole circuit, about six minutes go to ngspice's expansion of the
+       kit's device subcircuits, which grows faster than the number of devices.
+     - costs margin
+     - The top bench reads its levels after one or two cycles instead of 300 ns, and drives the correction
+       lines that hold their code through 1 kOhm instead of kit buffers, about 500 devices fewer. The CPU time
+       of every bench is recorded in the README.
+     - CI run time in the README
+   * - 20
+     - Once the core is drawn, its devices are renumbered, so the top bench's narrowed unit and the headroom
+       bench's probe of segment 15's switch current name nothing: the run is voided, or a dead comparator passes
+       again.
+     - blocks four rows
+     - The deliberate offset moved to bit 5 of segment 8's correction source, which stays a schematic, and the
+       headroom bench builds its array from the leaf cells.
+     - top bench (segment8_code printed); top_segment_current; fault vc_diode_wide
+   * - 21
+     - The README's set-up asked for an apt-get line before make test.
+     - minor
+     - The set-up is make and make test; .ci/run installs the packages.
+     - README

@@ -32,6 +32,13 @@ proc dac::step_dnl {below above lsb} {
     return [expr {($above - $below) / $lsb - 1.0}]
 }
 
+# DNL of a step read against the upper level on both sides of the lower one, so that a linear drift cancels
+proc dac::carry_dnl {above_first below above_last lsb} {
+    set above_first [dac::number $above_first "output above the step, first reading"]
+    set above_last [dac::number $above_last "output above the step, last reading"]
+    return [dac::step_dnl $below [expr {0.5 * ($above_first + $above_last)}] $lsb]
+}
+
 # Largest magnitude of a list, sign kept
 proc dac::worst {values} {
     if {[llength $values] == 0} {
@@ -86,6 +93,46 @@ proc dac::settle_time {times values edge final band} {
         return 0.0
     }
     return [expr {$last_outside - $edge}]
+}
+
+# Settled level of a held code: the later of two readings, once it has moved no more than a limit
+proc dac::settled_level {earlier later limit} {
+    set earlier [dac::number $earlier "earlier held level"]
+    set later [dac::number $later "later held level"]
+    set limit [dac::number $limit "drift limit"]
+    if {$limit <= 0} {
+        error "drift limit $limit is not positive"
+    }
+    set drift [expr {$later - $earlier}]
+    if {abs($drift) > $limit} {
+        error [format "held level still moves by %.4g between its readings, more than %.4g" $drift $limit]
+    }
+    return $later
+}
+
+# Samples of a waveform from one time up to, not including, another
+proc dac::window {times values from to} {
+    if {[llength $times] != [llength $values]} {
+        error "waveform has [llength $times] times and [llength $values] values"
+    }
+    set from [dac::number $from "window start"]
+    set to [dac::number $to "window end"]
+    if {$to <= $from} {
+        error "window end $to is not after its start $from"
+    }
+    set kept_times {}
+    set kept_values {}
+    foreach t $times v $values {
+        set t [dac::number $t "time"]
+        if {$t >= $from && $t < $to} {
+            lappend kept_times $t
+            lappend kept_values [dac::number $v "value"]
+        }
+    }
+    if {[llength $kept_times] < 2} {
+        error "fewer than two samples between $from and $to"
+    }
+    return [list $kept_times $kept_values]
 }
 
 # Read a two-column wrdata file

@@ -38,25 +38,4 @@ xreplica r0 r1 r2 r3 r4 vref vss liltrim_ladder
 
 * replica top matches the 2 pF output load
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 mf=1 m=1
-
-* wire estimates until the core is drawn
-cw_vout vout vss 60f
-cw_vref vref vss 60f
-cw_cs1 cs1 vss 10f
-cw_cs2 cs2 vss 10f
-cw_cs3 cs3 vss 10f
-cw_cs4 cs4 vss 10f
-cw_cs5 cs5 vss 10f
-cw_cs6 cs6 vss 10f
-cw_cs7 cs7 vss 10f
-cw_cs8 cs8 vss 10f
-cw_cs9 cs9 vss 10f
-cw_cs10 cs10 vss 10f
-cw_cs11 cs11 vss 10f
-cw_cs12 cs12 vss 10f
-cw_cs13 cs13 vss 10f
-cw_cs14 cs14 vss 10f
-cw_cs15 cs15 vss 10f
-cw_vb vb vss 100f
-cw_vc vc vss 100f
 .ends liltrim_core

@@ -1,16 +1,12 @@
-* Static array fixture: core, correction sources and bias with static switch gates
-* Gate sources are named after the node they drive, so benches alter them (0 = switch on).
-
+* Static array fixture: correction sources, bias and static switch gates around an array
+* Gate sources are named after the node they drive, so benches alter them (0 = switch on). The bench
+* instantiates the array as xcore, with every segment and LSB cell in dump at first.
 
 * bench bias sink, 10 MOhm source resistance
 iibias ibias 0 25u
 ribias ibias 0 10meg
 xbias ibias vb vc vdd 0 liltrim_bias
 
-* array with every segment and LSB cell in dump
-xcore vout vref go1 gd1 go2 gd2 go3 gd3 go4 gd4 go5 gd5 go6 gd6 go7 gd7 go8 gd8 go9 gd9 go10 gd10 go11 gd11 go12 gd12 go13 gd13 go14 gd14 go15 gd15
-+ gm0 ga0 gm1 ga1 gm2 ga2 gm3 ga3 gm4 ga4 gm5 ga5
-+ rep_n dump_n cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 vb vc vdd 0 liltrim_core
 cload vout 0 2p
 
 vgo1 go1 0 {vdd}

@@ -1,6 +1,12 @@
 Liltrim top segment current at trim and at full scale
 .include $ROOT/tb/array_fixture.spice
+.include $ROOT/tb/leaf_array.spice
 vsupply vdd 0 {vdd}
+
+* array from the leaf cells, so segment 15's switch current can be probed
+xcore vout vref go1 gd1 go2 gd2 go3 gd3 go4 gd4 go5 gd5 go6 gd6 go7 gd7 go8 gd8 go9 gd9 go10 gd10 go11 gd11 go12 gd12 go13 gd13 go14 gd14 go15 gd15
++ gm0 ga0 gm1 ga1 gm2 ga2 gm3 ga3 gm4 ga4 gm5 ga5
++ rep_n dump_n cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 vb vc vdd 0 leaf_array
 .control
 save vout vref vdd @m.xcore.xseg15.xmso.msky130_fd_pr__pfet_01v8_lvt[id]
 

@@ -62,7 +62,10 @@ for {set k 1} {$k <= 15} {incr k} {
 # Write the deck
 set lines [list "* Liltrim linearity on transistor operating points" \
     ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
-    ".include [file join $root tb array_fixture.spice]" "vsupply vdd 0 {vdd}" ".control" \
+    ".include [file join $root tb array_fixture.spice]" "vsupply vdd 0 {vdd}" \
+    "xcore vout vref go1 gd1 go2 gd2 go3 gd3 go4 gd4 go5 gd5 go6 gd6 go7 gd7 go8 gd8 go9 gd9 go10 gd10 go11 gd11 go12 gd12 go13 gd13 go14 gd14 go15 gd15" \
+    "+ gm0 ga0 gm1 ga1 gm2 ga2 gm3 ga3 gm4 ga4 gm5 ga5" \
+    "+ rep_n dump_n cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 vb vc vdd 0 liltrim_core" ".control" \
     "set num_threads=1" "save vout vref vdd" "op" "let tmp = v(vdd)" "set vv = \$&tmp"]
 
 # binary search of each segment, preset to 32

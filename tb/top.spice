@@ -3,26 +3,26 @@ Liltrim whole circuit: trim of segment 8 in both orders, then conversion
 
 .include $ROOT/tb/pins_fixture.spice
 
-* test mode from 200 ns; trim start at 450 ns, after the synchronised release of test mode
-vtest test_src 0 pwl(0 0 200n 0 200.2n {vdd})
+* test mode after three clock cycles in reset; trim start after the synchronised release
+vtest test_src 0 pwl(0 0 150n 0 150.2n {vdd})
 rtest test_src test_mode 50
-vstart start_src 0 pwl(0 0 450n 0 450.2n {vdd} 650n {vdd} 650.2n 0)
+vstart start_src 0 pwl(0 0 300n 0 300.2n {vdd} 500n {vdd} 500.2n 0)
 rstart start_src trim_start 50
 
-* code pins change at falling clock edges: 512 for the start, then 0, 1023, 512, 511, 512;
-* 511 and the last 512 follow single-segment steps and are held 300 ns, so the bias lines have
-* recovered from the large jumps before them
-.param tz=2125n tf=2275n tb=2425n ta=2725n tc=3025n e=0.2n
-vc9 c9_src 0 pwl(0 {vdd} tz {vdd} 'tz+e' 0 tf 0 'tf+e' {vdd} ta {vdd} 'ta+e' 0 tc 0 'tc+e' {vdd})
-vc0 c0_src 0 pwl(0 0 tf 0 'tf+e' {vdd} tb {vdd} 'tb+e' 0 ta 0 'ta+e' {vdd} tc {vdd} 'tc+e' 0)
-vc1 c1_src 0 pwl(0 0 tf 0 'tf+e' {vdd} tb {vdd} 'tb+e' 0 ta 0 'ta+e' {vdd} tc {vdd} 'tc+e' 0)
-vc2 c2_src 0 pwl(0 0 tf 0 'tf+e' {vdd} tb {vdd} 'tb+e' 0 ta 0 'ta+e' {vdd} tc {vdd} 'tc+e' 0)
-vc3 c3_src 0 pwl(0 0 tf 0 'tf+e' {vdd} tb {vdd} 'tb+e' 0 ta 0 'ta+e' {vdd} tc {vdd} 'tc+e' 0)
-vc4 c4_src 0 pwl(0 0 tf 0 'tf+e' {vdd} tb {vdd} 'tb+e' 0 ta 0 'ta+e' {vdd} tc {vdd} 'tc+e' 0)
-vc5 c5_src 0 pwl(0 0 tf 0 'tf+e' {vdd} tb {vdd} 'tb+e' 0 ta 0 'ta+e' {vdd} tc {vdd} 'tc+e' 0)
-vc6 c6_src 0 pwl(0 0 tf 0 'tf+e' {vdd} tb {vdd} 'tb+e' 0 ta 0 'ta+e' {vdd} tc {vdd} 'tc+e' 0)
-vc7 c7_src 0 pwl(0 0 tf 0 'tf+e' {vdd} tb {vdd} 'tb+e' 0 ta 0 'ta+e' {vdd} tc {vdd} 'tc+e' 0)
-vc8 c8_src 0 pwl(0 0 tf 0 'tf+e' {vdd} tb {vdd} 'tb+e' 0 ta 0 'ta+e' {vdd} tc {vdd} 'tc+e' 0)
+* code pins change at falling clock edges: 512 for the start, then 0 and 1023 for two cycles each, and
+* 512, 511, 512 for one cycle each; the step is read against both 512 levels, so a slow drift of the bias
+* lines after the large jumps cancels to first order
+.param tz=1925n tf=2025n tb=2125n tc=2175n ta=2225n e=0.2n
+vc9 c9_src 0 pwl(0 {vdd} tz {vdd} 'tz+e' 0 tf 0 'tf+e' {vdd} tc {vdd} 'tc+e' 0 ta 0 'ta+e' {vdd})
+vc0 c0_src 0 pwl(0 0 tf 0 'tf+e' {vdd} tb {vdd} 'tb+e' 0 tc 0 'tc+e' {vdd} ta {vdd} 'ta+e' 0)
+vc1 c1_src 0 pwl(0 0 tf 0 'tf+e' {vdd} tb {vdd} 'tb+e' 0 tc 0 'tc+e' {vdd} ta {vdd} 'ta+e' 0)
+vc2 c2_src 0 pwl(0 0 tf 0 'tf+e' {vdd} tb {vdd} 'tb+e' 0 tc 0 'tc+e' {vdd} ta {vdd} 'ta+e' 0)
+vc3 c3_src 0 pwl(0 0 tf 0 'tf+e' {vdd} tb {vdd} 'tb+e' 0 tc 0 'tc+e' {vdd} ta {vdd} 'ta+e' 0)
+vc4 c4_src 0 pwl(0 0 tf 0 'tf+e' {vdd} tb {vdd} 'tb+e' 0 tc 0 'tc+e' {vdd} ta {vdd} 'ta+e' 0)
+vc5 c5_src 0 pwl(0 0 tf 0 'tf+e' {vdd} tb {vdd} 'tb+e' 0 tc 0 'tc+e' {vdd} ta {vdd} 'ta+e' 0)
+vc6 c6_src 0 pwl(0 0 tf 0 'tf+e' {vdd} tb {vdd} 'tb+e' 0 tc 0 'tc+e' {vdd} ta {vdd} 'ta+e' 0)
+vc7 c7_src 0 pwl(0 0 tf 0 'tf+e' {vdd} tb {vdd} 'tb+e' 0 tc 0 'tc+e' {vdd} ta {vdd} 'ta+e' 0)
+vc8 c8_src 0 pwl(0 0 tf 0 'tf+e' {vdd} tb {vdd} 'tb+e' 0 tc 0 'tc+e' {vdd} ta {vdd} 'ta+e' 0)
 
 * trim_code pins hold 32 on every segment
 rhi supply hi_pin 1k
@@ -77,112 +77,153 @@ xbs0 s0_a 0 0 supply supply s0 sky130_fd_sc_hd__buf_2
 xbs1 s1_a 0 0 supply supply s1 sky130_fd_sc_hd__buf_2
 xbs2 s2_a 0 0 supply supply s2 sky130_fd_sc_hd__buf_2
 xbs3 s3_a 0 0 supply supply s3 sky130_fd_sc_hd__buf_2
-xbk0 k0_a 0 0 supply supply k0 sky130_fd_sc_hd__buf_2
-xbk1 k1_a 0 0 supply supply k1 sky130_fd_sc_hd__buf_2
-xbk2 k2_a 0 0 supply supply k2 sky130_fd_sc_hd__buf_2
-xbk3 k3_a 0 0 supply supply k3 sky130_fd_sc_hd__buf_2
-xbk4 k4_a 0 0 supply supply k4 sky130_fd_sc_hd__buf_2
-xbk5 k5_a 0 0 supply supply k5 sky130_fd_sc_hd__buf_2
-xbk6 k6_a 0 0 supply supply k6 sky130_fd_sc_hd__buf_2
-xbk7 k7_a 0 0 supply supply k7 sky130_fd_sc_hd__buf_2
-xbk8 k8_a 0 0 supply supply k8 sky130_fd_sc_hd__buf_2
-xbk9 k9_a 0 0 supply supply k9 sky130_fd_sc_hd__buf_2
-xbk10 k10_a 0 0 supply supply k10 sky130_fd_sc_hd__buf_2
-xbk11 k11_a 0 0 supply supply k11 sky130_fd_sc_hd__buf_2
-xbk12 k12_a 0 0 supply supply k12 sky130_fd_sc_hd__buf_2
-xbk13 k13_a 0 0 supply supply k13 sky130_fd_sc_hd__buf_2
-xbk14 k14_a 0 0 supply supply k14 sky130_fd_sc_hd__buf_2
-xbk15 k15_a 0 0 supply supply k15 sky130_fd_sc_hd__buf_2
-xbk16 k16_a 0 0 supply supply k16 sky130_fd_sc_hd__buf_2
-xbk17 k17_a 0 0 supply supply k17 sky130_fd_sc_hd__buf_2
-xbk18 k18_a 0 0 supply supply k18 sky130_fd_sc_hd__buf_2
-xbk19 k19_a 0 0 supply supply k19 sky130_fd_sc_hd__buf_2
-xbk20 k20_a 0 0 supply supply k20 sky130_fd_sc_hd__buf_2
-xbk21 k21_a 0 0 supply supply k21 sky130_fd_sc_hd__buf_2
-xbk22 k22_a 0 0 supply supply k22 sky130_fd_sc_hd__buf_2
-xbk23 k23_a 0 0 supply supply k23 sky130_fd_sc_hd__buf_2
-xbk24 k24_a 0 0 supply supply k24 sky130_fd_sc_hd__buf_2
-xbk25 k25_a 0 0 supply supply k25 sky130_fd_sc_hd__buf_2
-xbk26 k26_a 0 0 supply supply k26 sky130_fd_sc_hd__buf_2
-xbk27 k27_a 0 0 supply supply k27 sky130_fd_sc_hd__buf_2
-xbk28 k28_a 0 0 supply supply k28 sky130_fd_sc_hd__buf_2
-xbk29 k29_a 0 0 supply supply k29 sky130_fd_sc_hd__buf_2
-xbk30 k30_a 0 0 supply supply k30 sky130_fd_sc_hd__buf_2
-xbk31 k31_a 0 0 supply supply k31 sky130_fd_sc_hd__buf_2
-xbk32 k32_a 0 0 supply supply k32 sky130_fd_sc_hd__buf_2
-xbk33 k33_a 0 0 supply supply k33 sky130_fd_sc_hd__buf_2
-xbk34 k34_a 0 0 supply supply k34 sky130_fd_sc_hd__buf_2
-xbk35 k35_a 0 0 supply supply k35 sky130_fd_sc_hd__buf_2
-xbk36 k36_a 0 0 supply supply k36 sky130_fd_sc_hd__buf_2
-xbk37 k37_a 0 0 supply supply k37 sky130_fd_sc_hd__buf_2
-xbk38 k38_a 0 0 supply supply k38 sky130_fd_sc_hd__buf_2
-xbk39 k39_a 0 0 supply supply k39 sky130_fd_sc_hd__buf_2
-xbk40 k40_a 0 0 supply supply k40 sky130_fd_sc_hd__buf_2
-xbk41 k41_a 0 0 supply supply k41 sky130_fd_sc_hd__buf_2
+* the other segments' correction lines hold their code through the whole run, so 1 kOhm
+* from the bridge stands in for their output cells
+rbk0 k0_a k0 1k
+rbk1 k1_a k1 1k
+rbk2 k2_a k2 1k
+rbk3 k3_a k3 1k
+rbk4 k4_a k4 1k
+rbk5 k5_a k5 1k
+rbk6 k6_a k6 1k
+rbk7 k7_a k7 1k
+rbk8 k8_a k8 1k
+rbk9 k9_a k9 1k
+rbk10 k10_a k10 1k
+rbk11 k11_a k11 1k
+rbk12 k12_a k12 1k
+rbk13 k13_a k13 1k
+rbk14 k14_a k14 1k
+rbk15 k15_a k15 1k
+rbk16 k16_a k16 1k
+rbk17 k17_a k17 1k
+rbk18 k18_a k18 1k
+rbk19 k19_a k19 1k
+rbk20 k20_a k20 1k
+rbk21 k21_a k21 1k
+rbk22 k22_a k22 1k
+rbk23 k23_a k23 1k
+rbk24 k24_a k24 1k
+rbk25 k25_a k25 1k
+rbk26 k26_a k26 1k
+rbk27 k27_a k27 1k
+rbk28 k28_a k28 1k
+rbk29 k29_a k29 1k
+rbk30 k30_a k30 1k
+rbk31 k31_a k31 1k
+rbk32 k32_a k32 1k
+rbk33 k33_a k33 1k
+rbk34 k34_a k34 1k
+rbk35 k35_a k35 1k
+rbk36 k36_a k36 1k
+rbk37 k37_a k37 1k
+rbk38 k38_a k38 1k
+rbk39 k39_a k39 1k
+rbk40 k40_a k40 1k
+rbk41 k41_a k41 1k
 xbk42 k42_a 0 0 supply supply k42 sky130_fd_sc_hd__buf_2
 xbk43 k43_a 0 0 supply supply k43 sky130_fd_sc_hd__buf_2
 xbk44 k44_a 0 0 supply supply k44 sky130_fd_sc_hd__buf_2
 xbk45 k45_a 0 0 supply supply k45 sky130_fd_sc_hd__buf_2
 xbk46 k46_a 0 0 supply supply k46 sky130_fd_sc_hd__buf_2
 xbk47 k47_a 0 0 supply supply k47 sky130_fd_sc_hd__buf_2
-xbk48 k48_a 0 0 supply supply k48 sky130_fd_sc_hd__buf_2
-xbk49 k49_a 0 0 supply supply k49 sky130_fd_sc_hd__buf_2
-xbk50 k50_a 0 0 supply supply k50 sky130_fd_sc_hd__buf_2
-xbk51 k51_a 0 0 supply supply k51 sky130_fd_sc_hd__buf_2
-xbk52 k52_a 0 0 supply supply k52 sky130_fd_sc_hd__buf_2
-xbk53 k53_a 0 0 supply supply k53 sky130_fd_sc_hd__buf_2
-xbk54 k54_a 0 0 supply supply k54 sky130_fd_sc_hd__buf_2
-xbk55 k55_a 0 0 supply supply k55 sky130_fd_sc_hd__buf_2
-xbk56 k56_a 0 0 supply supply k56 sky130_fd_sc_hd__buf_2
-xbk57 k57_a 0 0 supply supply k57 sky130_fd_sc_hd__buf_2
-xbk58 k58_a 0 0 supply supply k58 sky130_fd_sc_hd__buf_2
-xbk59 k59_a 0 0 supply supply k59 sky130_fd_sc_hd__buf_2
-xbk60 k60_a 0 0 supply supply k60 sky130_fd_sc_hd__buf_2
-xbk61 k61_a 0 0 supply supply k61 sky130_fd_sc_hd__buf_2
-xbk62 k62_a 0 0 supply supply k62 sky130_fd_sc_hd__buf_2
-xbk63 k63_a 0 0 supply supply k63 sky130_fd_sc_hd__buf_2
-xbk64 k64_a 0 0 supply supply k64 sky130_fd_sc_hd__buf_2
-xbk65 k65_a 0 0 supply supply k65 sky130_fd_sc_hd__buf_2
-xbk66 k66_a 0 0 supply supply k66 sky130_fd_sc_hd__buf_2
-xbk67 k67_a 0 0 supply supply k67 sky130_fd_sc_hd__buf_2
-xbk68 k68_a 0 0 supply supply k68 sky130_fd_sc_hd__buf_2
-xbk69 k69_a 0 0 supply supply k69 sky130_fd_sc_hd__buf_2
-xbk70 k70_a 0 0 supply supply k70 sky130_fd_sc_hd__buf_2
-xbk71 k71_a 0 0 supply supply k71 sky130_fd_sc_hd__buf_2
-xbk72 k72_a 0 0 supply supply k72 sky130_fd_sc_hd__buf_2
-xbk73 k73_a 0 0 supply supply k73 sky130_fd_sc_hd__buf_2
-xbk74 k74_a 0 0 supply supply k74 sky130_fd_sc_hd__buf_2
-xbk75 k75_a 0 0 supply supply k75 sky130_fd_sc_hd__buf_2
-xbk76 k76_a 0 0 supply supply k76 sky130_fd_sc_hd__buf_2
-xbk77 k77_a 0 0 supply supply k77 sky130_fd_sc_hd__buf_2
-xbk78 k78_a 0 0 supply supply k78 sky130_fd_sc_hd__buf_2
-xbk79 k79_a 0 0 supply supply k79 sky130_fd_sc_hd__buf_2
-xbk80 k80_a 0 0 supply supply k80 sky130_fd_sc_hd__buf_2
-xbk81 k81_a 0 0 supply supply k81 sky130_fd_sc_hd__buf_2
-xbk82 k82_a 0 0 supply supply k82 sky130_fd_sc_hd__buf_2
-xbk83 k83_a 0 0 supply supply k83 sky130_fd_sc_hd__buf_2
-xbk84 k84_a 0 0 supply supply k84 sky130_fd_sc_hd__buf_2
-xbk85 k85_a 0 0 supply supply k85 sky130_fd_sc_hd__buf_2
-xbk86 k86_a 0 0 supply supply k86 sky130_fd_sc_hd__buf_2
-xbk87 k87_a 0 0 supply supply k87 sky130_fd_sc_hd__buf_2
-xbk88 k88_a 0 0 supply supply k88 sky130_fd_sc_hd__buf_2
-xbk89 k89_a 0 0 supply supply k89 sky130_fd_sc_hd__buf_2
+rbk48 k48_a k48 1k
+rbk49 k49_a k49 1k
+rbk50 k50_a k50 1k
+rbk51 k51_a k51 1k
+rbk52 k52_a k52 1k
+rbk53 k53_a k53 1k
+rbk54 k54_a k54 1k
+rbk55 k55_a k55 1k
+rbk56 k56_a k56 1k
+rbk57 k57_a k57 1k
+rbk58 k58_a k58 1k
+rbk59 k59_a k59 1k
+rbk60 k60_a k60 1k
+rbk61 k61_a k61 1k
+rbk62 k62_a k62 1k
+rbk63 k63_a k63 1k
+rbk64 k64_a k64 1k
+rbk65 k65_a k65 1k
+rbk66 k66_a k66 1k
+rbk67 k67_a k67 1k
+rbk68 k68_a k68 1k
+rbk69 k69_a k69 1k
+rbk70 k70_a k70 1k
+rbk71 k71_a k71 1k
+rbk72 k72_a k72 1k
+rbk73 k73_a k73 1k
+rbk74 k74_a k74 1k
+rbk75 k75_a k75 1k
+rbk76 k76_a k76 1k
+rbk77 k77_a k77 1k
+rbk78 k78_a k78 1k
+rbk79 k79_a k79 1k
+rbk80 k80_a k80 1k
+rbk81 k81_a k81 1k
+rbk82 k82_a k82 1k
+rbk83 k83_a k83 1k
+rbk84 k84_a k84 1k
+rbk85 k85_a k85 1k
+rbk86 k86_a k86 1k
+rbk87 k87_a k87 1k
+rbk88 k88_a k88 1k
+rbk89 k89_a k89 1k
 
 .control
-save vout clk cmp trim swap k42 k43 k44 k45 k46 k47
-* one unit of segment 8 carries 0.6 of its mobility, so the right code lies about 12 steps above 32;
-* a dead comparator or a logic that never stores a code then misses the rows
-alter m.xdut.xcore.xseg8.xmu1.msky130_fd_pr__pfet_01v8 mulu0 = 0.6
-tran 0.1n 3330n 0 1n
-meas tran vout_zero find v(vout) at=2270n
-meas tran vout_full find v(vout) at=2420n
-meas tran vout_below find v(vout) at=3020n
-meas tran vout_above find v(vout) at=3320n
+save vout clk cmp trim swap supply k42 k43 k44 k45 k46 k47
+* bit 5 of segment 8's correction source carries 0.605 of its mobility, so the right code lies about
+* 12 steps above 32 and a dead comparator or a logic that never stores a code misses the rows; the
+* value leaves the crossing at least 0.19 step from a trial code at every corner (static operating
+* points of the extracted core), so that no decision rests on the simulator's tolerance
+alter m.xdut.xcorr8.xmb5a.msky130_fd_pr__pfet_01v8 mulu0 = 0.605
+alter m.xdut.xcorr8.xmb5b.msky130_fd_pr__pfet_01v8 mulu0 = 0.605
+alter m.xdut.xcorr8.xmb5c.msky130_fd_pr__pfet_01v8 mulu0 = 0.605
+alter m.xdut.xcorr8.xmb5d.msky130_fd_pr__pfet_01v8 mulu0 = 0.605
+* the maximum step and tolerance are those of the convergence record (doc/notes/top_convergence.rst)
+tran 0.1n 2300n 0 1n
+meas tran vout_zero find v(vout) at=2045n
+meas tran vout_full find v(vout) at=2145n
+meas tran vout_above_first find v(vout) at=2195n
+meas tran vout_below find v(vout) at=2245n
+meas tran vout_above find v(vout) at=2295n
+let half = 0.5 * v(supply)[0]
+meas tran trim_end when v(trim)=half fall=1
+
+* trace the search at every falling clock edge: trial code, input order and decision
+set threshold = $&half
+linearize k42 k43 k44 k45 k46 k47 swap cmp
+set codes = ""
+set orders = ""
+set decisions = ""
+let index = 0
+while index < 30
+  let sample = (375n + index * 50n) / (time[1] - time[0])
+  let trial = 0
+  let weight = 1
+  foreach bit 42 43 44 45 46 47
+    if v(k$bit)[sample] > $threshold
+      let trial = trial + weight
+    end
+    let weight = weight * 2
+  end
+  let order = v(swap)[sample] gt $threshold
+  let decision = v(cmp)[sample] gt $threshold
+  set codes = "$codes $&trial"
+  set orders = "$orders $&order"
+  set decisions = "$decisions $&decision"
+  let index = index + 1
+end
+echo "trace codes:$codes"
+echo "trace swap:$orders"
+echo "trace cmp:$decisions"
+
+* stored code of segment 8
 let code = 0
 let weight = 1
 foreach bit 42 43 44 45 46 47
   let tmp = v(k$bit)
-  if tmp[length(tmp) - 1] > 0.9
+  if tmp[length(tmp) - 1] > $threshold
     let code = code + weight
   end
   let weight = weight * 2

@@ -21,13 +21,13 @@ C {devices/lab_pin.sym} 20 -670 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l12 sig_type=std_logic lab=strobe_n}
 C {devices/lab_pin.sym} 20 -730 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -700 0 0 {name=l14 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -500 0 0 {name=M2 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -500 0 0 {name=M2 L=1 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -180 -470 0 0 {name=l15 sig_type=std_logic lab=drain_p}
 C {devices/lab_pin.sym} -220 -500 0 0 {name=l16 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -180 -530 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -180 -500 0 0 {name=l18 sig_type=std_logic lab=tail}
-T {lvt for drive at the 0.9 V input common mode} -160 -545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 0 {name=M3 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt for drive at 0.5 to 0.75 V input common mode; 12 um2, since the 2 um2 pair gave 7 mV sigma} -160 -545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 0 {name=M3 L=1 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -470 0 0 {name=l19 sig_type=std_logic lab=drain_n}
 C {devices/lab_pin.sym} 180 -500 0 0 {name=l20 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 220 -530 0 0 {name=l21 sig_type=std_logic lab=tail}
@@ -87,3 +87,14 @@ C {sky130_stdcells/nand2_1.sym} 300 400 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VP
 C {devices/lab_pin.sym} 240 380 0 0 {name=l62 sig_type=std_logic lab=reset_n}
 C {devices/lab_pin.sym} 240 420 0 0 {name=l63 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 360 400 0 0 {name=l64 sig_type=std_logic lab=out_n}
+C {sky130_stdcells/nand2_1.sym} 600 200 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 540 180 0 0 {name=l65 sig_type=std_logic lab=set_n}
+C {devices/lab_pin.sym} 540 220 0 0 {name=l66 sig_type=std_logic lab=reset_n}
+C {devices/lab_pin.sym} 660 200 0 0 {name=l67 sig_type=std_logic lab=equalize}
+T {high once either side has resolved, low in reset} 640 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M12 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 370 0 0 {name=l68 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l69 sig_type=std_logic lab=equalize}
+C {devices/lab_pin.sym} 620 430 0 0 {name=l70 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l71 sig_type=std_logic lab=vss}
+T {shorts the preamplifier outputs from the decision to the end of the strobe, so the next trial starts with no trace of this one; one finger keeps both junctions equal} 640 355 0 0 0.2 0.2 {}

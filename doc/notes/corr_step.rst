@@ -1,22 +1,49 @@
-Correction step at the 31 to 32 carry
-=====================================
+Correction step at the landing codes
+====================================
 
-With bit 5 built as one unit source, the correction source's step from code 31 to 32 was 1.47 steps at typical
-and 1.75 to 2.1 steps at slow (schematic, linearity bench), where the plan allows 0.2 step (0.05 LSB). Every
-nominal segment lands at this carry, so searches that crossed inside the wide step left segments up to 0.52 LSB
-low, and carry_dnl missed at slow.
+The correction source is built from 63 identical legs, each a 2.5/13.5 um PMOS from vdd with its gate on vb and
+a quarter LSB of current. Bit k takes 2^k legs, and bit 5 is four groups of eight (MB5A to MB5D). Each leg has
+its own 0.5/0.15 um switch pair to cs or dump, so every leg's drain sits at the same potential whichever way its
+bit points. Since every bit is made of the same leg, the ratio between the bits does not depend on the corner.
 
-The M-2M ladder that divides one unit into bits 4 to 0 does not split exactly in the kit's model. With every output
-at the same potential the bits read 3012, 1497, 757, 392 and 211 nA at typical against 3074 to 192 nA ideal, and
-the ladder as a whole carried 1.1% less than the single unit of bit 5 (about 3.5% at slow). The lower bits run in
-moderate and weak inversion, where the stacked devices do not combine exactly. Tying the bodies to their sources
-doubled the error, and holding the dump side at the cs potential moved the step by 0.09 step only.
+The earlier source divided one unit into bits 4 to 0 with an M-2M ladder and added bit 5 as two legs like the
+ladder's top leg. Its step at the 31 to 32 carry was 0.62 to 1.08 steps over the nine linearity runs. A scratch
+deck of one segment at its own cs potential showed the cause. The ladder does not halve exactly in the kit's
+model at each inner node, so bits 0 to 2 came out 5 to 12% heavy (more at 105 C) and the 8 and 32 carries came
+out short. The smallest step of codes 28 to 40 was 0.76 at typical, 0.87 at slow and 0.67 at fast. Sizing the
+series devices down fixed typical and slow but not fast, because the error grows with temperature.
 
-Bit 5 is now two legs in parallel, each drawn like the ladder's top leg, so it is exactly twice bit 4 whatever the
-ladder's own error. In a scratch deck with every output at 1.3 V the 31 to 32 step became 0.84 step at typical and
-1.04 at slow, and no step of the code is more than 0.27 step from nominal. A copy of the whole ladder with its
-outputs joined did as well, with four times the devices.
+A single unit divided into 63 legs from one inner node fixed the ratios but left a 0.88 step at 32, because the
+off legs then shared their current through switches that carried 1 to 32 legs each. The per-leg switches removed
+that, but the inner node moved with cs and coupled into vb through the legs' gates. The legs now sit on vdd.
 
-At fast (ff, 1.98 V, 105 C) the same deck gives 0.675 step at 32, and every arrangement of bit 5 leaves a worst
-step of about 0.66 elsewhere in the code (at 8 and 56), set by the M-2M ladder's inner ratios. That 0.34 step
-(0.08 LSB) stays open against the plan's 0.2 step bound.
+The bench tb/corr_step.spice holds one segment alone on the main ladder, with the bias block and the correction
+source, and reads the output at codes 0, 63 and 28 to 40 from operating points. Each step is given in mean steps
+over the whole code range, (code 63 - code 0) / 63. Run it with
+`signoff sim signoff/liltrim.toml corr_step --corner tt,slow,fast --samples 0`.
+
++--------+---------------------+---------------------+-----------------+
+| corner | smallest step, 28   | largest step, 28    | mean step at    |
+|        | to 40 (steps)       | to 40 (steps)       | vout (uV)       |
++========+=====================+=====================+=================+
+| tt     | 0.9999              | 1.0004              | 187.9           |
++--------+---------------------+---------------------+-----------------+
+| slow   | 0.9996              | 1.0001              | 208.8           |
++--------+---------------------+---------------------+-----------------+
+| fast   | 0.9998              | 1.0004              | 166.8           |
++--------+---------------------+---------------------+-----------------+
+
+These figures are from the schematic, with vb taken from the bias block's 800 uA copy of the reference diode
+(doc/notes/vc_kick.rst). The copy moves every current by the same 1 to 4%, so the steps did not move by more
+than 0.0004 step, and only the mean step changed (189.8, 216.9 and 165.1 uV before). Before the copy, with
+reltol tightened from 1e-3 to 1e-5, no figure moved by more than 0.0005 step. In the scratch deck the mean step
+was 0.99 (tt), 1.03 (slow) and 0.95 (fast) of a quarter of the segment unit's current, because the leg is drawn
+in another model bin than the unit. At slow the trim's quantization bound grows from 0.19 to 0.195 LSB. The
+range of 63 steps stays 15 LSB or more at every corner.
+
+The random step error at 32 is estimated by area from the unit's 0.41% at 200 um2: 1.0% for a 34 um2 leg and
+0.02 LSB sigma for the 31 to 32 step, against 0.033 LSB in the trim budget. No Monte Carlo run of the new source
+was made.
+
+With mulu0 = 0.6 on MB5A to MB5D, bit 5 carries 0.60 of its current, and the code that matches the nominal code
+32 moves to 45 at typical (scratch deck).

@@ -10,4 +10,5 @@ gates, pulled vb down about 12 mV, and every unit current in the array recovered
 
 The tail units now keep their gates on vb. A first fix with a series switch alone still moved vb by 1 mV,
 because the units went from triode to saturation and their channel charge moved. The tail current is now steered
-to vss while the comparator is idle, so the units stay in saturation. This costs 25 uA in normal mode.
+to vss while the comparator is idle, so the units stay in saturation. With the 200 uA tail of the present
+preamplifier and the sink feed, this costs 206 uA in normal mode.

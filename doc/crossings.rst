@@ -1,0 +1,56 @@
+Crossings
+=========
+
+The specification's ranges allow process, supply, temperature and the passives to meet in ways that the three
+sign-off corners do not cover. The shortest bench of each block was run once, outside CI, at four crossings.
+
+=========================== ======= ====== ======= =================
+crossing                    process supply temp    res and cap
+=========================== ======= ====== ======= =================
+slow_cold_high_supply       ss      1.98 V -40 C   low
+fast_hot_low_supply         ff      1.62 V 105 C   high
+slow_res_low                ss      1.62 V -40 C   low
+fast_res_high               ff      1.98 V 105 C   high
+=========================== ======= ====== ======= =================
+
+The crossings are corners of tb/crossings.toml, which includes the sign-off configuration, so every row is
+judged with its own limit. You run them with ``make crossings``, which calls
+
+``signoff sim tb/crossings.toml comparator preamp headroom step corr_step --corner slow_cold_high_supply,fast_hot_low_supply,slow_res_low,fast_res_high --samples 0 -j 2 --out build/crossings``
+
+The core is the extracted layout and every other block its schematic. The headroom bench runs at -40 C and
+105 C at each crossing, as its row asks. The comparator runs without mismatch, since the offset row is a sigma
+over seeds at slow.
+
+Results
+-------
+
+======================= =========== ============ ============ ============ ============ =========
+row                     limit       slow cold    fast hot     slow         fast         status
+                                    high supply  low supply   res low      res high
+======================= =========== ============ ============ ============ ============ =========
+preamp_gain             >= 12       17.48        16.82        16.94        17.75        met
+preamp_tau (ns)         <= 7        3.71         5.98         3.85         5.95         met
+comparator_noise (uV)   <= 50       33.5         41.2         35.3         39.8         met
+comparator_memory (mV)  <= 0.02     0.0032       0.0248       0.0020       0.0088       missed
+top_segment_current     <= 0.15     0.016        0.087        0.014        0.117        met
+(LSB, worst of two
+temperatures)
+corr_step_min (step)    >= 0.8      0.9994       0.9998       0.9952       0.9999       met
+corr_step_max (step)    <= 1.2      1.0007       1.0002       1.0042       1.0004       met
+full_fall_settling (ns) <= 40       16.5         24.2         17.5         23.9         met
+full_rise_settling (ns) <= 40       16.9         70.4         24.9         36.9         missed
+settling (ns)           <= 40       60.8         9.3          2.7          6.0          see below
+======================= =========== ============ ============ ============ ============ =========
+
+The step bench figures in this table come from the bench at ngspice's default reltol. At slow_cold_high_supply
+the 511 to 512 step read 60.8 ns because the retiming flip-flop of segment 8's driver lost its state at the
+falling clock edge after the step and the segment left the output for half a cycle. The same deck at reltol
+1e-4 keeps the flip-flop's state at every edge, and the flip-flop alone at that crossing works at either
+tolerance, so the failure was integration error, not the circuit. The step bench now runs at reltol 1e-4, and
+its convergence record (doc/notes/step_convergence.rst) gives the figures at this crossing with the new setting.
+
+Two rows miss at a crossing and are listed in signoff/pending with their figures. The comparator's memory
+reaches 0.0248 mV at ff, 1.62 V, 105 C with the passives high, where the comparator alternates over a band near
+the crossing (see the comparator memory note). The full-scale rise takes 70.4 ns at the same crossing; it also
+misses at slow and is pending after three attempts.

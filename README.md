@@ -7,8 +7,8 @@ figure is the major-carry DNL after trim, which must be 0.5 LSB or less at every
 
 Four MSB bits steer fifteen cascoded PMOS segments of 64 LSB onto the top node of a res_high_po R-2R ladder, and
 six LSB bits steer cascoded unit sources of 25 uA into its six nodes. Every segment is built about 8 LSB low and
-carries a 6-bit correction source of 0.25 LSB steps (bits 4 to 0 divided from one unit by an M-2M ladder, bit 5
-twice the ladder's top leg). In test mode the trim logic compares each segment, alone on the main ladder, with the LSB section
+carries a 6-bit correction source of 0.25 LSB steps, built from 63 equal legs of a quarter LSB (bit k is 2^k
+legs). In test mode the trim logic compares each segment, alone on the main ladder, with the LSB section
 and a 4.25-unit dummy on an interleaved replica ladder (64.0625 LSB), binary-searches the correction code twice with
 the comparator inputs exchanged and keeps the mean, so the comparator's offset cancels. [doc/datasheet.rst](doc/datasheet.rst)
 gives the pins, the operation and the tester's procedure.
@@ -28,66 +28,51 @@ gives the pins, the operation and the tester's procedure.
 
 ## Results
 
-Figures from the CI run of 2026-12-20 (`bash .ci/run` on a clean clone of commit 87c0ab7, 31 minutes). Every
-figure is from the schematic: the core is not drawn yet, and there is no model yet. `signoff run` ended SIGNOFF OPEN
-with 7 of 16 rows met and every failing row on the pending list. Each corner runs at its own temperature (tt 27 C,
-slow -40 C, fast 105 C) unless the row names two.
-
-| row | limit | corners | source | value | status |
-|---|---|---|---|---|---|
-| carry_dnl | at most 0.5 LSB | tt, slow, fast, 3 seeds each | schematic; trim codes from a transistor trim search until the model exists | 0.079 to 0.221 LSB | met on the schematic |
-| model_agreement | at most 0.15 LSB | tt, slow, fast | model not built | none | pending |
-| untrimmed_dnl | reported | tt, slow, fast, 3 seeds each | schematic | 0.197 to 0.521 LSB | reported |
-| sfdr (stretch) | at least 66 dB | tt, slow, fast | model not built | none | not measured |
-| segment_trim | at most 0.3 LSB | tt, slow, fast | schematic, whole circuit | tt 0.090, fast 0.037, slow 0.357 LSB | pending (missed at slow) |
-| function_typical | at most 0.5 LSB | tt, 3 seeds | schematic, whole circuit | 0.019 to 0.232 LSB | met |
-| function | at most 0.5 LSB | tt, slow, fast | schematic, whole circuit | 0.037 to 0.357 LSB | met |
-| comparator_offset | sigma at most 1.2 mV | slow, 20 seeds | schematic | 1.014 mV | met |
-| trim_yield | at least 0.95 | slow at -40 C and 105 C | model not built | none | pending |
-| settling | at most 40 ns | tt, slow, fast | schematic (the row asks for the extracted core) | 2.5 to 5.8 ns | met on the schematic |
-| top_segment_current | at most 0.15 LSB | slow at -40 C and 105 C | schematic | 0.030 to 0.042 LSB | met |
-| power | at most 4.5 mW | tt | schematic, analog top without the logic | 2.007 mW | met |
-| logic_bench, logic_reset | 0 | none | logic bench around the model not built | none | pending |
-| flow_route, flow_setup, flow_hold, flow_derate | 0 violations, 0 ns, 5% | slow and fast timing | flow not run | none | pending |
-
-The planted fault vc_diode_wide (the cascode bias diode drawn at the cascode's own size) was caught by
-top_segment_current. signoff/pending lists what stays open, with the reasons.
+RESULTS_PLACEHOLDER
 
 ## Set-up
 
+On a machine with the tools listed below, two commands do everything:
+
 ```
-apt-get install -y make tcl
+make
 make test
 ```
 
-The first command installs the Debian packages that the project uses; the tools listed below must already be
-on the machine. `make` builds the xschem netlists and the d_cosim library of the trim logic and runs the whole circuit at typical
-through `signoff sim`. `make test` runs the unit tests of the measurement code, the logic tests, `signoff run` on
-every configuration in signoff/ and prints the open items of signoff/pending. `bash .ci/run` does the same on a
-fresh machine.
+`make` builds the xschem netlists, the d_cosim library of the trim logic and the drawn core (Magic), then runs
+the whole circuit at typical through `signoff sim` and prints its figures (the trimmed code of segment 8, the trim
+error and the 511 to 512 DNL). It takes about 12 minutes. `make test` runs the unit tests of the measurement code
+(`tests: N passed, 0 failed`), the logic tests under Verilator and Icarus, `signoff run` on every configuration in
+signoff/ (the last line of each is its verdict) and prints the open items of signoff/pending. It takes CI_MINUTES
+minutes on eight cores. `bash .ci/run` installs the Debian packages that the project uses (make, tcl), checks that
+the tools are there and runs `make test` with an empty home folder. `make crossings` runs the shortest bench of
+each block at the crossings of the specification's ranges (doc/crossings.rst); it is not part of CI.
 
 ### CPU time
 
-Each run uses one ngspice thread. The times are one run at typical on an otherwise idle machine, from the runs of
-this session; under `signoff run`, eight runs share the machine and each takes up to twice as long.
+Each run uses one ngspice thread. The times are CPU minutes of one run, measured in this work with the machine
+loaded as it is under `signoff run`.
 
 | bench | what it runs | runs in `signoff run` | CPU per run |
 |---|---|---|---|
-| top | whole circuit with the trim logic in d_cosim: trim of segment 8, then codes 0, 1023, 512, 511, 512 (3.3 us) | 6 | 10 min (17 min loaded) |
-| linearity | trim search and carries on about 160 operating points of the core with the correction sources and bias | 9 | 4.5 min |
-| comparator | preamplifier and latch, slow ramp through kit resistors | 20 | 20 s |
-| step | analog top through the clocked path, 511 to 512 into 2 pF | 3 | 3.4 min |
-| power | analog top at 20 MHz with a changing code | 1 | 2.2 min |
-| headroom | array operating points, segment 15 alone and at full scale | 2 | 15 s |
+| top | whole circuit with the trim logic in d_cosim: trim of segment 8, then codes 0, 1023, 512, 511, 512 (2.3 us) | 6 | 13 min |
+| linearity | trim search and carries on operating points of the extracted core with the correction sources and bias | 9 | 0.6 min |
+| comparator | preamplifier and latch, ramps up and down and small inputs after large ones, through kit resistors | 20 at slow, 1 at tt and fast | 0.7 min |
+| preamp | gain, time constant and .noise of the preamplifier | 3 | under 0.5 min |
+| step | analog top through the clocked path: 0 to 1023, 1023 to 0, 511 to 512, and an 8 us hold of 1023 | 3 | STEP_MIN min |
+| corr_step | one segment's correction codes 28 to 40 on operating points | 3 | under 0.5 min |
+| power | analog top at 20 MHz with a changing code | 1 | 3 min |
+| headroom | array of leaf cells, segment 15 alone and at full scale | 2 | 0.7 min |
+| core_step | extracted core alone with drivers, bias and correction sources, 511 to 512 | 3 | 4.4 min |
 
-The CI run above took 31 minutes on eight cores (214 CPU minutes), the build, the tests and the planted fault included. The top
-bench is over the plan's 3 minutes a run: the analog top holds about 2,800 devices, and each time point costs
-some 30 ms of device evaluation. The linearity bench is over its 90 s for the same reason.
+About six minutes of each top run go to ngspice's expansion of the kit's device subcircuits, which grows faster
+than the number of devices (doc/notes/top_bench_time.rst). Building, DRC, LVS and extraction of the core take
+about 3 CPU minutes.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, Yosys with read_slang, tclsh, and
-`signoff`, the project's sign-off command. `signoff run signoff/liltrim.toml` judges every row of the
+The project needs ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys with
+read_slang, tclsh, and `signoff`, the project's sign-off command. `signoff run signoff/liltrim.toml` judges every row of the
 specification over the corners. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list in signoff/pending, which `make test` prints.
 
@@ -100,13 +85,14 @@ each. The `cosim` target checks the port order that the wrapper generates.
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics |
-| spice/ | the core (the block to be drawn) and the analog top, hand-written SPICE |
+| spice/ | the core (the drawn block, and the reference for LVS) and the analog top, hand-written SPICE |
+| layout/ | the Magic script that draws the core and the script that renders its picture |
 | rtl/ | the trim logic and its d_cosim wrapper |
-| tb/ | ngspice benches, fixtures and their post scripts |
+| tb/ | ngspice benches, fixtures, their post scripts and the configuration of the crossings |
 | meas/ | measurement code (LSB, DNL, settling, comparator offset) |
 | tests/ | unit tests, logic tests, test cases and planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review and design notes |
+| signoff/ | the sign-off configurations (the macro, and the drawn core alone), the locked limits and the pending list |
+| doc/ | datasheet, design review, crossings and design notes |
 
 Two decks are kept for design work and are not sign-off benches: tb/digital_check.spice checks the decoder and a
 driver (`signoff sim` with a configuration that lists it), and tb/logic_cosim.spice runs the trim logic in d_cosim
