@@ -48,7 +48,9 @@ the 511 to 512 step read 60.8 ns because the retiming flip-flop of segment 8's d
 falling clock edge after the step and the segment left the output for half a cycle. The same deck at reltol
 1e-4 keeps the flip-flop's state at every edge, and the flip-flop alone at that crossing works at either
 tolerance, so the failure was integration error, not the circuit. The step bench now runs at reltol 1e-4, and
-its convergence record (doc/notes/step_convergence.rst) gives the figures at this crossing with the new setting.
+at this crossing it reads 2.9 ns for the 511 to 512 step, 16.9 ns for the rise and 16.9 ns for the fall
+(doc/notes/step_convergence.rst). The other step figures in the table moved by 0.5 ns at most between the two
+settings at the sign-off corners.
 
 Two rows miss at a crossing and are listed in signoff/pending with their figures. The comparator's memory
 reaches 0.0248 mV at ff, 1.62 V, 105 C with the passives high, where the comparator alternates over a band near

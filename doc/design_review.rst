@@ -121,7 +121,7 @@ trim at slow. The table keeps each failing case, its severity, the fix taken and
      - costs margin
      - vc is a 2.5 kOhm node with 20 pF, and vb is driven by a low-impedance copy of the reference diode at
        800 uA, which recovers in about 60 ns. The step bench holds 0 to 1023 and 1023 to 0 to 0.5 LSB in 40 ns,
-       judged against the level settled after an 8 us hold. The rise still misses at slow (55.9 ns) after three
+       judged against the level settled after an 8 us hold. The rise still misses at slow (58.4 ns) after three
        recorded attempts and stays pending.
      - step bench rows full_rise_settling and full_fall_settling; doc/notes/vc_kick.rst
    * - 16
