@@ -143,6 +143,6 @@ C {devices/lab_pin.sym} 1270 600 0 0 {name=l94 sig_type=std_logic lab=vdd}
 C {sky130_stdcells/inv_1.sym} 1250 800 0 0 {name=XI5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1210 800 0 0 {name=l95 sig_type=std_logic lab=k5}
 C {devices/lab_pin.sym} 1290 800 0 0 {name=l96 sig_type=std_logic lab=kb5}
-T {switches: one 0.5/0.15 pair per leg, so every leg's drain sits at the same potential on or off} 0 300 0 0 0.25 0.25 {}
+T {switches: one 0.5/0.15 pair per leg, so every leg sees the same switch and the bits keep their ratio} 0 300 0 0 0.25 0.25 {}
 T {bit switch to the segment's cs} 60 375 0 0 0.2 0.2 {}
 T {off: to dump} 60 575 0 0 0.2 0.2 {}

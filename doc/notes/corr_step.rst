@@ -3,8 +3,8 @@ Correction step at the landing codes
 
 The correction source is built from 63 identical legs, each a 2.5/13.5 um PMOS from vdd with its gate on vb and
 a quarter LSB of current. Bit k takes 2^k legs, and bit 5 is four groups of eight (MB5A to MB5D). Each leg has
-its own 0.5/0.15 um switch pair to cs or dump, so every leg's drain sits at the same potential whichever way its
-bit points. Since every bit is made of the same leg, the ratio between the bits does not depend on the corner.
+its own 0.5/0.15 um switch pair to cs or dump, so every leg sees the same switch. Since every bit is made of the
+same leg and switch, the ratio between the bits does not depend on the corner.
 
 The earlier source divided one unit into bits 4 to 0 with an M-2M ladder and added bit 5 as two legs like the
 ladder's top leg. Its step at the 31 to 32 carry was 0.62 to 1.08 steps over the nine linearity runs. A scratch
