@@ -28,7 +28,48 @@ gives the pins, the operation and the tester's procedure.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Figures from the CI run of 2026-12-21 (`bash .ci/run` on a clean clone of commit 48d9ee2, 26 minutes on eight
+cores, 148 CPU minutes). The core is the extracted layout (capacitance only) in every bench that includes it, and
+every other block is its schematic; the headroom bench builds its array from the leaf schematics so that it can
+probe a switch current. There is no model yet. `signoff run signoff/liltrim.toml` ended SIGNOFF OPEN with every
+failing row on the pending list, and `signoff run signoff/liltrim_core.toml` ended SIGNOFF PASS (zero DRC errors
+in KLayout's deck and Magic's full rules, an LVS match, 0.148 mm2). Each corner runs at its own temperature
+(tt 27 C, slow -40 C, fast 105 C) unless the row names two.
+
+| row | limit | corners | source | value | status |
+|---|---|---|---|---|---|
+| carry_dnl | at most 0.5 LSB | tt, slow, fast, 3 seeds each | core extracted; trim codes from a static transistor search until the model exists | tt 0.156 to 0.228, slow 0.166 to 0.275, fast 0.147 to 0.270 LSB | met |
+| model_agreement | at most 0.15 LSB | tt, slow, fast | model not built | none | pending |
+| untrimmed_dnl | reported | tt, slow, fast, 3 seeds each | core extracted | 0.220 to 0.817 LSB | reported |
+| sfdr (stretch) | at least 66 dB | tt, slow, fast | model not built | none | not measured |
+| segment_trim | at most 0.3 LSB | tt, slow, fast | whole circuit, core extracted | tt 0.053, slow 0.069, fast 0.002 LSB (codes 45, 43, 46) | met |
+| function_typical | at most 0.5 LSB | tt, 3 seeds | whole circuit, core extracted | 0.081 to 0.213 LSB | met |
+| function | at most 0.5 LSB | tt, slow, fast | whole circuit, core extracted | 0.002 to 0.069 LSB | met |
+| comparator_offset | sigma at most 1.2 mV | slow, 20 seeds | schematic | 0.667 mV | met |
+| trim_yield | at least 0.95 | slow at -40 C and 105 C | model not built | none | pending |
+| settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 3.3, slow 4.5, fast 3.5 ns | met |
+| settling (liltrim_core) | at most 40 ns | tt, slow, fast | core extracted alone with drivers and bias | 1.8 to 4.9 ns | met |
+| top_segment_current | at most 0.15 LSB | slow at -40 C and 105 C | leaf-cell array | 0.016 and 0.037 LSB | met |
+| power | at most 4.5 mW | tt | analog top without the logic, core extracted | 3.80 mW | met |
+| logic_bench, logic_reset | 0 | none | logic bench around the model not built | none | pending |
+| flow_route, flow_setup, flow_hold, flow_derate | 0 violations, 0 ns, 5% | slow and fast timing | flow not run | none | pending |
+
+The project's own rows, from the same run:
+
+| row | limit | corners | source | value | status |
+|---|---|---|---|---|---|
+| full_rise_settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 30.9, slow 58.4, fast 26.9 ns | pending (missed at slow after three attempts) |
+| full_fall_settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 20.3, slow 23.4, fast 18.0 ns | met |
+| comparator_memory | at most 0.02 mV | tt, slow, fast | schematic | tt 0.0045, slow 0.0110, fast 0.0143 mV | met |
+| preamp_gain | at least 12 | tt, slow, fast | schematic | tt 17.3, slow 21.7, fast 14.3 | met |
+| preamp_tau | at most 7 ns | tt, slow, fast | schematic | tt 4.74, slow 5.81, fast 3.90 ns | met |
+| comparator_noise | at most 50 uV | tt, slow, fast | schematic, estimate from .noise | tt 37.7, slow 28.8, fast 48.8 uV | met |
+| corr_step_min, corr_step_max | 0.8 to 1.2 steps | tt, slow, fast | schematic | 0.9996 to 1.0004 steps | met |
+
+The planted faults vc_diode_wide (the cascode bias diode drawn at the cascode's own size) and core_unit_swap (a
+unit of segment 7 wired to segment 3 in the layout script) were caught, by top_segment_current and by LVS. The
+crossings of the ranges, run outside CI, are in doc/crossings.rst. signoff/pending lists what stays open, with
+the reasons.
 
 ## Set-up
 
@@ -43,7 +84,7 @@ make test
 the whole circuit at typical through `signoff sim` and prints its figures (the trimmed code of segment 8, the trim
 error and the 511 to 512 DNL). It takes about 12 minutes. `make test` runs the unit tests of the measurement code
 (`tests: N passed, 0 failed`), the logic tests under Verilator and Icarus, `signoff run` on every configuration in
-signoff/ (the last line of each is its verdict) and prints the open items of signoff/pending. It takes CI_MINUTES
+signoff/ (the last line of each is its verdict) and prints the open items of signoff/pending. It takes about 26
 minutes on eight cores. `bash .ci/run` installs the Debian packages that the project uses (make, tcl), checks that
 the tools are there and runs `make test` with an empty home folder. `make crossings` runs the shortest bench of
 each block at the crossings of the specification's ranges (doc/crossings.rst); it is not part of CI.
@@ -59,7 +100,7 @@ loaded as it is under `signoff run`.
 | linearity | trim search and carries on operating points of the extracted core with the correction sources and bias | 9 | 0.6 min |
 | comparator | preamplifier and latch, ramps up and down and small inputs after large ones, through kit resistors | 20 at slow, 1 at tt and fast | 0.7 min |
 | preamp | gain, time constant and .noise of the preamplifier | 3 | under 0.5 min |
-| step | analog top through the clocked path: 0 to 1023, 1023 to 0, 511 to 512, and an 8 us hold of 1023 | 3 | STEP_MIN min |
+| step | analog top through the clocked path: 0 to 1023, 1023 to 0, 511 to 512, and an 8 us hold of 1023 | 3 | 9 min |
 | corr_step | one segment's correction codes 28 to 40 on operating points | 3 | under 0.5 min |
 | power | analog top at 20 MHz with a changing code | 1 | 3 min |
 | headroom | array of leaf cells, segment 15 alone and at full scale | 2 | 0.7 min |
