@@ -29,7 +29,10 @@ The figures moved by at most 0.0001 LSB against a margin of at least 0.23 LSB, w
 The deliberate offset on segment 8 (bit 5 of its correction source at 0.605 of its mobility) was chosen from
 static operating points of the extracted core with the same trim routing, so that the balance point lies at
 least 0.19 step (about 40 uV at the comparator) from a trial code at every corner: 45.23 at tt, 43.81 at slow
-and 46.40 at fast. With 0.6, the balance point at slow lay 7 uV from code 44. Runs at that value with 1 ns at
+and 46.40 at fast. Those operating points were taken before the bias block gained its low-impedance copy of
+vb, which moves every current of the array by the same fraction and leaves the balance point where it was; the
+codes that the whole circuit stored afterwards (45, 43 and 46, in the check above and in CI) agree with them. With
+0.6, the balance point at slow lay 7 uV from code 44. Runs at that value with 1 ns at
 1e-3, 0.5 ns at 1e-4 and 0.25 ns at 1e-4 stored code 43, and 0.5 ns at 1e-3 stored 44, so a decision that
 close to a trial code is set by the simulator's tolerance and is no measurement. The real comparator's noise
 (about 30 to 50 uV) makes such a decision random on silicon as well, and the comparator-noise term of the
