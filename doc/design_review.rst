@@ -172,3 +172,37 @@ trim at slow. The table keeps each failing case, its severity, the fix taken and
      - minor
      - The set-up is make and make test; .ci/run installs the packages.
      - README
+   * - 22
+     - A yield sample built like the linearity bench, from operating points of the whole array, costs 15 to 30
+       CPU seconds, so the 400 samples of trim_yield would take 100 to 200 CPU minutes and CI about 380.
+     - costs margin
+     - Each sample reads every leaf cell into its own bench source in one DC sweep, reads the comparator in a
+       small deck of its own, and trims with the model: 7.0 to 8.9 CPU seconds a sample.
+     - yield bench CPU time in the README; doc/notes/yield_sample.rst
+   * - 23
+     - carry_dnl on the model's codes is judged on nine dice, and every one must pass. At a die yield of 98% a
+       fixed set of seeds fails about one time in six, and a yield bench that prints only pass or fail may show
+       no sign of mismatch where all 200 samples pass.
+     - blocks carry_dnl
+     - The comparator was redesigned for its noise target (case 16), and the yield bench takes the comparator's
+       noise with the 1 kOhm of each ladder at its inputs. Every sample prints its worst trimmed carry |DNL|,
+       so the spread of the 400 samples shows the margin to 0.5 LSB.
+     - trim_yield and its worst_carry_dnl_lsb spread; carry_dnl
+   * - 24
+     - The tester raises test_mode and gives trim_start its edge in the same clock cycle, as the procedure read.
+       The start synchroniser was held at ones until the synchronised reset released, two edges later, so the
+       edge was taken for a pin already high and no trim started.
+     - blocks the procedure
+     - The synchroniser has no reset and follows the pin while test_mode is low, so that edge is taken and a pin
+       held high through the reset still is not.
+     - logic bench cases start_with_mode_rise, drop_in_search and drop_in_readout; Icarus reset test;
+       doc/notes/start_sync.rst
+   * - 25
+     - With the core extracted, only the products of a source's current and its ladder transfer reach the
+       ports, so a model that took the ladder's inner resistors at their design values would read every LSB cell
+       and the dummy wrongly on the replica by the main and replica ladders' mismatch.
+     - costs margin
+     - The linearity bench takes the main ladder's inner transfers at their design ratio to its measured output
+       resistance, so an inner resistor error shows in the LSB current, and derives the replica's transfers
+       from the same cells' readings on it. The model then reproduces every reading it was given.
+     - model_agreement at every corner and sample

@@ -1,17 +1,18 @@
-# Trim logic testbench and synthesis check
+# Trim logic bench and synthesis check
 
 SHELL := /bin/bash
 LOGIC_DIR := build/logic
 LOGIC_RTL := rtl/liltrim_trim.sv
+LOGIC_MODEL := model/liltrim_model.sv
 LOGIC_TB := tests/logic/liltrim_trim_tb.sv
+LOGIC_SCRIPT := tests/logic/model_bench.tcl
 LOGIC_MISSES := tests/cases/logic_misses.txt
-LOGIC_SEED := 7
 
-.PHONY: logic-test logic-lint logic-verilator logic-icarus logic-synth
+.PHONY: logic-test logic-lint logic-icarus logic-synth logic-reset
 
-logic-test: logic-lint logic-verilator logic-icarus logic-synth
+logic-test: logic-lint logic-icarus logic-synth logic-reset
 
-# Judge a simulation log: $(1) log, $(2) simulator
+# Judge a simulation log: $(1) log, $(2) target
 # A failing case fails the target unless its name is listed in the misses file.
 define logic_judge
 	@summary=$$(grep -E '^logic: [0-9]+ passed, [0-9]+ failed' $(1) | tail -n 1); \
@@ -28,28 +29,17 @@ define logic_judge
 	test $$unlisted -eq 0
 endef
 
+# Lint the logic only
+# Verilator builds the model, but its $sscanf reads nothing from a packed vector with
+# leading zero bytes, which the model's line buffer has, so no parameter file loads.
 logic-lint:
 	@echo "logic-lint: verilator -Wall on $(LOGIC_RTL)"
 	@verilator --lint-only -Wall $(LOGIC_RTL)
 
-logic-verilator: $(LOGIC_RTL) $(LOGIC_TB)
+logic-icarus: $(LOGIC_RTL) $(LOGIC_MODEL) $(LOGIC_TB) $(LOGIC_SCRIPT)
 	@mkdir -p $(LOGIC_DIR)
-	@echo "logic-verilator: building the testbench"
-	@verilator --binary --timing --x-initial unique --x-assign unique \
-	    --top-module liltrim_trim_tb -Mdir $(LOGIC_DIR)/verilator -o liltrim_trim_tb \
-	    $(LOGIC_RTL) $(LOGIC_TB) >$(LOGIC_DIR)/verilator_build.log 2>&1 \
-	    || { cat $(LOGIC_DIR)/verilator_build.log; exit 1; }
-	@# Random initial state with a fixed seed stands in for the unknown power-up state
-	@$(LOGIC_DIR)/verilator/liltrim_trim_tb +verilator+seed+$(LOGIC_SEED) +verilator+rand+reset+2 \
-	    | tee $(LOGIC_DIR)/verilator.log; test $${PIPESTATUS[0]} -eq 0
-	$(call logic_judge,$(LOGIC_DIR)/verilator.log,verilator)
-
-logic-icarus: $(LOGIC_RTL) $(LOGIC_TB)
-	@mkdir -p $(LOGIC_DIR)
-	@echo "logic-icarus: building the testbench"
-	@iverilog -g2012 -s liltrim_trim_tb -o $(LOGIC_DIR)/liltrim_trim_tb.vvp $(LOGIC_RTL) $(LOGIC_TB)
-	@vvp -n $(LOGIC_DIR)/liltrim_trim_tb.vvp | tee $(LOGIC_DIR)/icarus.log; test $${PIPESTATUS[0]} -eq 0
-	$(call logic_judge,$(LOGIC_DIR)/icarus.log,icarus)
+	@SIGNOFF_DIR=$(CURDIR)/$(LOGIC_DIR) tclsh $(LOGIC_SCRIPT)
+	$(call logic_judge,$(LOGIC_DIR)/model_bench.log,icarus)
 
 logic-synth: $(LOGIC_RTL)
 	@mkdir -p $(LOGIC_DIR)
@@ -59,3 +49,8 @@ logic-synth: $(LOGIC_RTL)
 	    >$(LOGIC_DIR)/yosys.log 2>&1 || { tail -n 20 $(LOGIC_DIR)/yosys.log; exit 1; }
 	@echo "logic-synth: no latches, $$(awk '/Printing statistics/ {count = 0} /[$$]_DFF/ {count += $$1} \
 	    END {print count}' $(LOGIC_DIR)/yosys.log) flip-flops, see $(LOGIC_DIR)/yosys.log"
+
+# Reset test of the synthesised netlist in Icarus
+logic-reset: $(LOGIC_RTL) tests/logic/liltrim_reset_tb.sv tests/logic/reset.tcl
+	@mkdir -p build/reset
+	@SIGNOFF_DIR=$(CURDIR)/build/reset tclsh tests/logic/reset.tcl

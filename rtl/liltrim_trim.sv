@@ -68,10 +68,10 @@ module liltrim_trim #(
   assign reset_n = reset_sync[1];
 
   // Synchronise trim_start and find its rising edge
-  // The chain resets to ones, so a pin already high at reset release is not taken as a start.
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) start_sync <= 3'b111;
-    else start_sync <= {start_sync[1:0], trim_start};
+  // The chain has no reset and follows the pin while test_mode is low, so an edge given as
+  // test_mode rises is taken and a pin held high through the reset is not.
+  always_ff @(posedge clk)
+    start_sync <= {start_sync[1:0], trim_start};
 
   assign start_edge = start_sync[1] & ~start_sync[2];
 

@@ -1,15 +1,26 @@
-# Liltrim linearity on transistor operating points
-#
-# Trim codes come from a binary search on operating points with an ideal
-# comparison (vout against vref), because the real-number model that will
-# supply them does not exist yet. One search stands for the mean of the two
-# swapped searches, which are equal without comparator offset.
+# Liltrim linearity: model trim codes on the extracted core
 
 set root [pwd]
-source [file join $root meas dac.tcl]
+source [file join $root tb model_bench.tcl]
+source [file join $root meas spectrum.tcl]
 set dir $env(SIGNOFF_DIR)
+set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : 0}]
+set test_current 50e-6
 
-# Alter lines for a conversion code
+# Gate lines: every segment and LSB cell in dump, replica off
+proc dump_lines {} {
+    set lines {}
+    for {set k 1} {$k <= 15} {incr k} {
+        lappend lines "alter vgo$k dc = \$vv" "alter vgd$k dc = 0"
+    }
+    for {set j 0} {$j < 6} {incr j} {
+        lappend lines "alter vgm$j dc = \$vv" "alter vga$j dc = 0"
+    }
+    lappend lines "alter vrep_n dc = \$vv" "alter vdump_n dc = 0"
+    return $lines
+}
+
+# Gate lines for a conversion code
 proc code_lines {code} {
     set lines {}
     set segments [expr {$code >> 6}]
@@ -25,21 +36,7 @@ proc code_lines {code} {
     return $lines
 }
 
-# Alter lines for trim of one segment, LSB cells onto the replica
-proc trim_lines {segment} {
-    set lines {}
-    for {set k 1} {$k <= 15} {incr k} {
-        set on [expr {$k == $segment}]
-        lappend lines "alter vgo$k dc = [expr {$on ? 0 : {$vv}}]" "alter vgd$k dc = [expr {$on ? {$vv} : 0}]"
-    }
-    for {set j 0} {$j < 6} {incr j} {
-        lappend lines "alter vgm$j dc = \$vv" "alter vga$j dc = 0"
-    }
-    lappend lines "alter vrep_n dc = 0" "alter vdump_n dc = \$vv"
-    return $lines
-}
-
-# Alter lines for one segment's correction code
+# Correction lines for one segment's code
 proc corr_lines {segment code} {
     set lines {}
     for {set bit 0} {$bit < 6} {incr bit} {
@@ -49,124 +46,285 @@ proc corr_lines {segment code} {
     return $lines
 }
 
-# Operating point and one printed reading
-proc reading {tag} {
-    return [list "op" "let tmp = v(vout)" "echo \"reading $tag \$&tmp\""]
+# Deck head: extracted core, fixture, correction currents through 0 V sources
+proc deck_head {title} {
+    global env root
+    set core "xcore vout vref"
+    for {set k 1} {$k <= 15} {incr k} {
+        append core " go$k gd$k"
+    }
+    for {set j 0} {$j < 6} {incr j} {
+        append core " gm$j ga$j"
+    }
+    append core " rep_n dump_n"
+    for {set k 1} {$k <= 15} {incr k} {
+        append core " core_cs$k"
+    }
+    append core " vb vc vdd 0 liltrim_core"
+    set lines [list "* $title" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
+        ".include [file join $root tb array_fixture.spice]" "vsupply vdd 0 {vdd}" $core \
+        "iinj_main 0 vout 0" "iinj_ref 0 vref 0"]
+    set saves "save vout vref vdd"
+    for {set k 1} {$k <= 15} {incr k} {
+        lappend lines "vcs$k cs$k core_cs$k 0"
+        append saves " vcs$k#branch"
+    }
+    lappend lines ".control" "set num_threads=1" $saves "op" "let tmp = v(vdd)" "set vv = \$&tmp"
+    return $lines
 }
 
-set carries {}
+# Array readings: ladders, segments, correction bits, LSB cells, dummy, untrimmed carries
+set lines [deck_head "Liltrim array readings"]
+lappend lines {*}[dump_lines]
 for {set k 1} {$k <= 15} {incr k} {
-    lappend carries [expr {64 * $k - 1}] [expr {64 * $k}]
+    lappend lines {*}[corr_lines $k 0]
 }
-
-# Write the deck
-set lines [list "* Liltrim linearity on transistor operating points" \
-    ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
-    ".include [file join $root tb array_fixture.spice]" "vsupply vdd 0 {vdd}" \
-    "xcore vout vref go1 gd1 go2 gd2 go3 gd3 go4 gd4 go5 gd5 go6 gd6 go7 gd7 go8 gd8 go9 gd9 go10 gd10 go11 gd11 go12 gd12 go13 gd13 go14 gd14 go15 gd15" \
-    "+ gm0 ga0 gm1 ga1 gm2 ga2 gm3 ga3 gm4 ga4 gm5 ga5" \
-    "+ rep_n dump_n cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 vb vc vdd 0 liltrim_core" ".control" \
-    "set num_threads=1" "save vout vref vdd" "op" "let tmp = v(vdd)" "set vv = \$&tmp"]
-
-# binary search of each segment, preset to 32
+lappend lines "op" {*}[bench::reading base_main v(vout)] {*}[bench::reading base_ref v(vref)]
 for {set k 1} {$k <= 15} {incr k} {
-    lappend lines "* segment $k" {*}[trim_lines $k] {*}[corr_lines $k 32]
-    for {set bit 5} {$bit >= 0} {incr bit -1} {
-        set index [expr {6 * ($k - 1) + $bit}]
-        lappend lines "alter vk$index dc = \$vv" "op" "set b$index = 1" \
-            "let above = v(vout) - v(vref)" "if above > 0" "alter vk$index dc = 0" "set b$index = 0" "end"
-    }
-    set bits {}
-    for {set bit 5} {$bit >= 0} {incr bit -1} {
-        lappend bits "\$b[expr {6 * ($k - 1) + $bit}]"
-    }
-    lappend lines "echo \"code $k [join $bits { }]\""
+    lappend lines {*}[bench::reading corr0_$k i(vcs$k)]
 }
 
-# carries with trimmed and with mid-scale codes
-foreach state {trimmed untrimmed} {
-    if {$state eq "untrimmed"} {
-        for {set k 1} {$k <= 15} {incr k} {
-            lappend lines {*}[corr_lines $k 32]
-        }
+# ladder outputs by a test current
+lappend lines "alter iinj_main dc = $test_current" "alter iinj_ref dc = $test_current" "op" \
+    {*}[bench::reading inject_main v(vout)] {*}[bench::reading inject_ref v(vref)] \
+    "alter iinj_main dc = 0" "alter iinj_ref dc = 0"
+
+# correction bits, every segment at once
+for {set bit 0} {$bit < 6} {incr bit} {
+    for {set k 1} {$k <= 15} {incr k} {
+        lappend lines {*}[corr_lines $k [expr {1 << $bit}]]
     }
-    foreach code [list 0 1023 {*}$carries] {
-        lappend lines {*}[code_lines $code] {*}[reading "$state $code"]
+    lappend lines "op"
+    for {set k 1} {$k <= 15} {incr k} {
+        lappend lines {*}[bench::reading bit_${k}_$bit i(vcs$k)]
     }
 }
+for {set k 1} {$k <= 15} {incr k} {
+    lappend lines {*}[corr_lines $k 0]
+}
 
-# correction step at the 31 to 32 carry, segment 8 alone
-lappend lines {*}[trim_lines 8]
-foreach code {31 32} {
-    lappend lines {*}[corr_lines 8 $code] {*}[reading "step $code"]
+# each segment alone at the trim level, then lifted to its carry by a test current
+for {set k 1} {$k <= 15} {incr k} {
+    set lift [expr {max($k - 1, 0.5) * $test_current}]
+    lappend lines "alter vgo$k dc = 0" "alter vgd$k dc = \$vv" "op" {*}[bench::reading segment_$k v(vout)] \
+        "alter iinj_main dc = $lift" "op" {*}[bench::reading segment_carry_$k v(vout)] \
+        "alter vgo$k dc = \$vv" "alter vgd$k dc = 0" "op" {*}[bench::reading lift_$k v(vout)] \
+        "alter iinj_main dc = 0"
+}
+
+# LSB cells on the main ladder, alone and as a section, low and lifted
+for {set j 0} {$j < 6} {incr j} {
+    lappend lines "alter vgm$j dc = 0" "alter vga$j dc = \$vv" "op" {*}[bench::reading lsb_main_$j v(vout)] \
+        "alter vgm$j dc = \$vv" "alter vga$j dc = 0"
+}
+lappend lines {*}[code_lines 63] "op" {*}[bench::reading lsb_section v(vout)] \
+    "alter iinj_main dc = [expr {14 * $test_current}]" "op" {*}[bench::reading lsb_section_carry v(vout)] \
+    "alter iinj_main dc = 0"
+
+# replica: dummy alone, each LSB cell with the dummy, then the whole reference
+lappend lines "alter vrep_n dc = 0" "alter vdump_n dc = \$vv"
+for {set j 0} {$j < 6} {incr j} {
+    lappend lines "alter vgm$j dc = 0" "alter vga$j dc = \$vv"
+}
+lappend lines "op" {*}[bench::reading dummy v(vref)]
+for {set j 0} {$j < 6} {incr j} {
+    lappend lines "alter vgm$j dc = \$vv" "alter vga$j dc = 0" "op" {*}[bench::reading lsb_replica_$j v(vref)] \
+        "alter vgm$j dc = 0" "alter vga$j dc = \$vv"
+}
+for {set j 0} {$j < 6} {incr j} {
+    lappend lines "alter vgm$j dc = \$vv" "alter vga$j dc = 0"
+}
+lappend lines "op" {*}[bench::reading reference v(vref)]
+
+# carries with every correction code at mid-scale
+for {set k 1} {$k <= 15} {incr k} {
+    lappend lines {*}[corr_lines $k 32]
+}
+foreach code [bench::carry_codes] {
+    lappend lines {*}[code_lines $code] "op" {*}[bench::reading untrimmed_$code v(vout)]
 }
 lappend lines ".endc" ".options klu" ".end"
 
-set deck [file join $dir linearity.spice]
-set handle [open $deck w]
-puts $handle [join $lines \n]
-close $handle
-set handle [open [file join $dir .spiceinit] w]
-puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-close $handle
-
-# Run
-puts "linearity: running ngspice in $dir"
-cd $dir
-if {[catch {exec ngspice -b $deck >& ngspice.log}]} {
-    puts stderr "linearity: ngspice failed, see [file join $dir ngspice.log]"
+puts "linearity: array readings in $dir"
+if {[catch {
+    set array [bench::readings [bench::ngspice $dir array $lines]]
+} message]} {
+    puts stderr "linearity: $message"
     exit 1
 }
 
-# Read results
-set handle [open ngspice.log r]
-array set reading {}
-array set codes {}
-while {[gets $handle line] >= 0} {
-    if {[regexp {^reading (\S+) (\d+) (\S+)$} $line -> state code value]} {
-        set reading($state,$code) [dac::number $value "reading $state $code"]
-    } elseif {[regexp {^code (\d+) ([01]) ([01]) ([01]) ([01]) ([01]) ([01])$} $line -> k b5 b4 b3 b2 b1 b0]} {
-        set codes($k) [expr {32 * $b5 + 16 * $b4 + 8 * $b3 + 4 * $b2 + 2 * $b1 + $b0}]
-    } elseif {[regexp -nocase {^error} $line]} {
-        puts stderr "linearity: ngspice: $line"
-        exit 1
-    }
-}
-close $handle
-if {[array size codes] != 15} {
-    puts stderr "linearity: [array size codes] of 15 trim codes found"
-    exit 1
-}
-foreach state {trimmed untrimmed} {
-    foreach code [list 0 1023 {*}$carries] {
-        if {![info exists reading($state,$code)]} {
-            puts stderr "linearity: no reading of $state code $code"
-            exit 1
-        }
-    }
-}
-foreach code {31 32} {
-    if {![info exists reading(step,$code)]} {
-        puts stderr "linearity: no reading of the correction step at $code"
-        exit 1
-    }
-}
-
-# Figures
-foreach state {trimmed untrimmed} {
-    set lsb($state) [dac::lsb $reading($state,0) $reading($state,1023)]
-    set dnl($state) {}
-    for {set k 1} {$k <= 15} {incr k} {
-        lappend dnl($state) [dac::step_dnl $reading($state,[expr {64 * $k - 1}]) $reading($state,[expr {64 * $k}]) $lsb($state)]
-    }
-}
-set step [expr {($reading(step,32) - $reading(step,31)) / ($lsb(untrimmed) / 4.0)}]
-
+# Check that every reading is there
+set expected {base_main base_ref inject_main inject_ref lsb_section lsb_section_carry dummy reference}
 for {set k 1} {$k <= 15} {incr k} {
-    puts [format "trim_code_%d = %d" $k $codes($k)]
+    lappend expected corr0_$k segment_$k segment_carry_$k lift_$k
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend expected bit_${k}_$bit
+    }
 }
-puts [format "linearity: trimmed carry DNL %s" [join [lmap value $dnl(trimmed) {format %.3f $value}] " "]]
-puts [format "full_scale_v = %.5f" [expr {$reading(trimmed,1023) - $reading(trimmed,0)}]]
-puts [format "corr_step32_steps = %.4f" $step]
+for {set j 0} {$j < 6} {incr j} {
+    lappend expected lsb_main_$j lsb_replica_$j
+}
+foreach code [bench::carry_codes] {
+    lappend expected untrimmed_$code
+}
+foreach name $expected {
+    if {![dict exists $array $name]} {
+        puts stderr "linearity: no reading $name"
+        exit 1
+    }
+}
+proc get {name} {
+    global array
+    return [dict get $array $name]
+}
+
+# Model parameters from the readings
+# Only products of a current and a ladder transfer reach the ports of the extracted
+# core, so the main ladder's inner transfers are taken at their design ratio to its
+# measured output resistance; an inner resistor error then shows in the LSB current,
+# and the replica's transfers follow from the same cells' readings on it.
+set output_resistance [expr {([get inject_main] - [get base_main]) / $test_current}]
+set parameters [dict create]
+set currents {}
+set levels {}
+set slopes {}
+set bits {}
+for {set k 1} {$k <= 15} {incr k} {
+    set current [expr {([get segment_$k] - [get base_main]) / $output_resistance}]
+    set carry [expr {([get segment_carry_$k] - [get lift_$k]) / $output_resistance}]
+    lappend currents $k $current
+    lappend levels $k [get segment_$k]
+    lappend slopes $k [expr {($carry - $current) / ([get segment_carry_$k] - [get segment_$k])}]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend bits [expr {6 * ($k - 1) + $bit}] [expr {[get bit_${k}_$bit] - [get corr0_$k]}]
+    }
+}
+set main {}
+set replica {}
+set lsb {}
+for {set j 0} {$j < 6} {incr j} {
+    set transfer [expr {$output_resistance * pow(2, $j - 5)}]
+    set current [expr {([get lsb_main_$j] - [get base_main]) / $transfer}]
+    lappend main $j $transfer
+    lappend lsb $j $current
+    lappend replica $j [expr {([get lsb_replica_$j] - [get dummy]) / $current}]
+}
+set section [expr {[get lsb_section] - [get base_main]}]
+set section_carry [expr {[get lsb_section_carry] - [get lift_15]}]
+dict set parameters segment_current $currents
+dict set parameters segment_level $levels
+dict set parameters segment_slope $slopes
+dict set parameters correction_bit $bits
+dict set parameters lsb_current $lsb
+dict set parameters lsb_level [get lsb_section]
+dict set parameters lsb_slope [expr {($section_carry / $section - 1) / ([get lsb_section_carry] - [get lsb_section])}]
+dict set parameters dummy_current [expr {([get dummy] - [get base_ref]) / [lindex $replica 1]}]
+dict set parameters main_transfer $main
+dict set parameters replica_transfer $replica
+
+# Comparator at this seed and trim level
+puts "linearity: comparator at the trim level [format %.4f [get reference]] V"
+if {[catch {set comparator [bench::comparator $dir [get reference]]} message]} {
+    puts stderr "linearity: $message"
+    exit 1
+}
+dict set parameters comparator_offset [dict get $comparator comparator_offset]
+dict set parameters comparator_noise [dict get $comparator comparator_noise]
+dict set parameters noise_seed [expr {$seed + 1}]
+
+# Model trim
+set parameter_file [file join $dir model.params]
+bench::write_parameters $parameter_file $parameters
+if {[catch {set model [bench::model $dir $parameter_file]} message]} {
+    puts stderr "linearity: $message"
+    exit 1
+}
+set codes [dict get $model codes]
+
+# Carries on transistors with the model's codes
+set lines [deck_head "Liltrim carries with the model's trim codes"]
+dict for {segment code} $codes {
+    lappend lines {*}[corr_lines $segment $code]
+}
+foreach code [bench::carry_codes] {
+    lappend lines {*}[code_lines $code] "op" {*}[bench::reading trimmed_$code v(vout)]
+}
+lappend lines ".endc" ".options klu" ".end"
+puts "linearity: carries with the model's codes"
+if {[catch {
+    set trimmed [bench::readings [bench::ngspice $dir trimmed $lines]]
+} message]} {
+    puts stderr "linearity: $message"
+    exit 1
+}
+set transistor_levels(trimmed) [dict create]
+set transistor_levels(untrimmed) [dict create]
+foreach code [bench::carry_codes] {
+    if {![dict exists $trimmed trimmed_$code]} {
+        puts stderr "linearity: no trimmed reading at code $code"
+        exit 1
+    }
+    dict set transistor_levels(trimmed) $code [dict get $trimmed trimmed_$code]
+    dict set transistor_levels(untrimmed) $code [get untrimmed_$code]
+}
+
+# DNL of transistors and model
+foreach state {trimmed untrimmed} {
+    set dnl($state) [bench::carry_dnl $transistor_levels($state)]
+    set model_dnl($state) [bench::carry_dnl [bench::levels [dict get $model transfer $state]]]
+}
+set errors {}
+foreach transistor $dnl(trimmed) modelled $model_dnl(trimmed) {
+    lappend errors [expr {$modelled - $transistor}]
+}
+set untrimmed_errors {}
+foreach transistor $dnl(untrimmed) modelled $model_dnl(untrimmed) {
+    lappend untrimmed_errors [expr {$modelled - $transistor}]
+}
+
+# SFDR of the trimmed model's static transfer
+puts "linearity: SFDR of the trimmed model"
+set transfer [dict get $model transfer trimmed]
+set samples [lmap code [spectrum::sine_codes 1024 31 10] {lindex $transfer $code}]
+lassign [spectrum::sfdr $samples 31] sfdr spur_bin
+set bins [spectrum::magnitudes $samples]
+set handle [open [file join $dir spectrum.txt] w]
+puts $handle "# bin dBc, trimmed model, static transfer, 31 cycles in 1024 samples"
+set tone [lindex $bins 31]
+for {set bin 1} {$bin < [llength $bins]} {incr bin} {
+    puts $handle [format "%d %.3f" $bin [expr {20 * log10(max([lindex $bins $bin], 1e-30) / $tone)}]]
+}
+close $handle
+
+# Correction step at 31 to 32 of segment 8, in mean steps
+set step_bits [lrange [dict get $parameters correction_bit] 84 95]
+set mean_step [expr {0}]
+foreach {index current} $step_bits {
+    set mean_step [expr {$mean_step + $current}]
+}
+set mean_step [expr {$mean_step / 63.0}]
+set step32 [expr {[lindex $step_bits 11]}]
+foreach {index current} [lrange $step_bits 0 9] {
+    set step32 [expr {$step32 - $current}]
+}
+
+# Report
+for {set k 1} {$k <= 15} {incr k} {
+    puts [format "linearity: carry %2d code %2d  trimmed %7.3f  model %7.3f  untrimmed %7.3f  model %7.3f LSB" \
+        $k [dict get $codes $k] [lindex $dnl(trimmed) $k-1] [lindex $model_dnl(trimmed) $k-1] \
+        [lindex $dnl(untrimmed) $k-1] [lindex $model_dnl(untrimmed) $k-1]]
+}
+for {set k 1} {$k <= 15} {incr k} {
+    puts [format "trim_code_%d = %d" $k [dict get $codes $k]]
+}
+puts [format "linearity: SFDR spur in bin %d" $spur_bin]
+puts [format "output_resistance_ohm = %.2f" $output_resistance]
+puts [format "full_scale_v = %.5f" [expr {[dict get $transistor_levels(trimmed) 1023] - [dict get $transistor_levels(trimmed) 0]}]]
+puts [format "comparator_offset_mv = %.4f" [expr {1e3 * [dict get $comparator comparator_offset]}]]
+puts [format "comparator_noise_uv = %.2f" [expr {1e6 * [dict get $comparator comparator_noise]}]]
+puts [format "corr_step32_steps = %.4f" [expr {$step32 / $mean_step}]]
+puts [format "model_error_untrimmed_lsb = %.4f" [expr {abs([dac::worst $untrimmed_errors])}]]
 puts [format "dnl_untrimmed_lsb = %.4f" [expr {abs([dac::worst $dnl(untrimmed)])}]]
 puts [format "dnl_trimmed_lsb = %.4f" [expr {abs([dac::worst $dnl(trimmed)])}]]
+puts [format "model_error_lsb = %.4f" [expr {abs([dac::worst $errors])}]]
+puts [format "sfdr_db = %.2f" $sfdr]

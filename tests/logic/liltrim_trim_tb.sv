@@ -1,4 +1,4 @@
-// Trim logic testbench
+// Trim logic bench around the model
 
 `timescale 1ns / 1ps
 
@@ -7,81 +7,243 @@ module liltrim_trim_tb;
   localparam int SEGMENTS = 15;
   localparam int WIDTH = 6;
   localparam int BITS = SEGMENTS * WIDTH;
+  localparam int LSB_BITS = 6;
+  localparam int CODES = 1 << WIDTH;
+  localparam int PRESET = CODES / 2;
+  localparam int SYNC_CYCLES = 3;
   localparam int CYCLES_PER_SEGMENT = 28;
+  localparam int FULL_CYCLES = SEGMENTS * CYCLES_PER_SEGMENT;
+  localparam int START_LIMIT = 10;
+  localparam int QUIET_CYCLES = 100;
+  localparam int MAX_TRIALS = 32;
+  localparam real WATCHDOG = 2.0e6;
   localparam real PERIOD = 50.0;
-  localparam int TIMEOUT = 1000;
+  localparam real BOUND = 0.75;
+  localparam real NOISE_SIGMAS = 4.0;
+  localparam real MARGIN = 1.0e-6;
 
-  // The state is left unknown at power-up on purpose, with test_mode high.
-  logic             clk = 1'b0;
-  logic             test_mode = 1'b1;
-  logic             trim_start = 1'b0;
-  logic [3:0]       code_msb = 4'd0;
-  logic             cmp = 1'b0;
-  logic [BITS-1:0]  trim_code = '0;
+  // Power up in test mode, so the logic starts unknown
+  logic            clk = 1'b0;
+  logic            test_mode = 1'b1;
+  logic            trim_start = 1'b0;
+  logic [9:0]      code = '0;
+  logic [BITS-1:0] trim_code = {SEGMENTS{6'b010011}};
+  logic            trim_sdo;
+  logic [BITS-1:0] corr;
+  real             vout;
+  real             vref;
 
-  logic             trim;
-  logic [3:0]       seg;
-  logic             swap;
-  logic             cmp_en;
-  logic [BITS-1:0]  corr;
-  logic             trim_sdo;
+  // Readings of the current parameter file
+  string  params_dir;
+  real    segment_current [1:SEGMENTS];
+  real    segment_level [1:SEGMENTS];
+  real    segment_slope [1:SEGMENTS];
+  real    correction_bit [0:BITS-1];
+  real    lsb_current [0:LSB_BITS-1];
+  real    main_transfer [0:LSB_BITS-1];
+  real    replica_transfer [0:LSB_BITS-1];
+  real    lsb_level;
+  real    lsb_slope;
+  real    dummy_current;
+  real    comparator_offset;
+  real    comparator_noise;
+  integer noise_seed;
 
-  // Comparator model, in correction steps
-  // The dummy source puts the reference half a step above the segment target.
-  real balance [1:SEGMENTS];
-  real offset = 0.0;
-  real half_step = 0.5;
-  logic comparator_out;
-  logic [WIDTH-1:0] second_search;
+  // Searches and trial codes seen during a trim
+  int first_search [1:SEGMENTS];
+  int second_search [1:SEGMENTS];
+  int trials [1:SEGMENTS][0:MAX_TRIALS-1];
+  int trial_count [1:SEGMENTS];
 
   int passed = 0;
   int failed = 0;
 
-  liltrim_trim #(
-    .SEGMENTS(SEGMENTS),
-    .WIDTH(WIDTH)
-  ) dut (
+  liltrim_model dut (
     .clk(clk),
     .test_mode(test_mode),
     .trim_start(trim_start),
-    .code_msb(code_msb),
-    .cmp(cmp),
+    .code(code),
     .trim_code(trim_code),
-    .trim(trim),
-    .seg(seg),
-    .swap(swap),
-    .cmp_en(cmp_en),
+    .trim_sdo(trim_sdo),
     .corr(corr),
-    .trim_sdo(trim_sdo)
+    .vout(vout),
+    .vref(vref)
   );
 
   always #(PERIOD / 2) clk = ~clk;
 
-  function automatic logic [WIDTH-1:0] field(input logic [BITS-1:0] codes, input int segment);
-    return codes[(segment - 1) * WIDTH +: WIDTH];
+  function automatic int field(input logic [BITS-1:0] codes, input int segment);
+    return int'(codes[(segment - 1) * WIDTH +: WIDTH]);
   endfunction
 
-  function automatic logic compare(input int segment, input logic [WIDTH-1:0] code,
-                                   input logic swapped);
-    real difference;
-    difference = real'(code) - balance[segment] - half_step;
-    if (swapped) return (offset - difference) > 0.0;
-    else return (offset + difference) > 0.0;
-  endfunction
-
-  // Strobe on the rising edge, decision valid 5 ns later
-  // Values are read initial_codes the logic updates at the same edge.
-  always @(posedge clk) begin
-    if (cmp_en === 1'b1 && int'(seg) >= 1 && int'(seg) <= SEGMENTS)
-      comparator_out = compare(int'(seg), field(corr, int'(seg)), swap);
-    else
-      comparator_out = 1'b0;
-    #5 cmp = comparator_out;
-  end
-
-  // Record the result of the second search as it is stored
+  // Record both searches at the store strobe
+  // The searches are internal, so they are read at the strobe, before the edge moves them.
   always @(posedge clk)
-    if (dut.store === 1'b1) second_search = dut.kept;
+    if (dut.logic_core.store === 1'b1) begin
+      first_search[dut.logic_core.segment] = int'(dut.logic_core.code_a);
+      second_search[dut.logic_core.segment] = int'(dut.logic_core.kept);
+    end
+
+  // Record each new trial code of the segment under trim
+  always @(negedge clk)
+    if (dut.trim === 1'b1 && dut.seg !== 4'd0) begin
+      int segment;
+      int value;
+      segment = int'(dut.seg);
+      value = field(corr, segment);
+      if (trial_count[segment] == 0 || trials[segment][trial_count[segment] - 1] != value) begin
+        if (trial_count[segment] < MAX_TRIALS) trials[segment][trial_count[segment]] = value;
+        trial_count[segment]++;
+      end
+    end
+
+  task automatic clear_records();
+    for (int k = 1; k <= SEGMENTS; k++) begin
+      first_search[k] = -1;
+      second_search[k] = -1;
+      trial_count[k] = 0;
+    end
+  endtask
+
+  // Read a parameter file into the bench
+  task automatic read_params(input string path);
+    integer handle;
+    integer count;
+    integer index;
+    real    value;
+    string  name;
+    string  rest;
+    handle = $fopen(path, "r");
+    if (handle == 0) $fatal(1, "logic: cannot open %s", path);
+    for (int k = 1; k <= SEGMENTS; k++) segment_current[k] = 0.0;
+    forever begin
+      count = $fscanf(handle, "%s", name);
+      if (count != 1) break;
+      if (name.substr(0, 0) == "#") begin
+        count = $fgets(rest, handle);
+        continue;
+      end
+      if (name == "segment_current" || name == "segment_level" || name == "segment_slope" ||
+          name == "correction_bit" || name == "lsb_current" || name == "main_transfer" ||
+          name == "replica_transfer") begin
+        if ($fscanf(handle, "%d %f", index, value) != 2) $fatal(1, "logic: unreadable %s in %s", name, path);
+      end else begin
+        index = 0;
+        if ($fscanf(handle, "%f", value) != 1) $fatal(1, "logic: unreadable %s in %s", name, path);
+      end
+      if (name == "segment_current") segment_current[index] = value;
+      else if (name == "segment_level") segment_level[index] = value;
+      else if (name == "segment_slope") segment_slope[index] = value;
+      else if (name == "correction_bit") correction_bit[index] = value;
+      else if (name == "lsb_current") lsb_current[index] = value;
+      else if (name == "main_transfer") main_transfer[index] = value;
+      else if (name == "replica_transfer") replica_transfer[index] = value;
+      else if (name == "lsb_level") lsb_level = value;
+      else if (name == "lsb_slope") lsb_slope = value;
+      else if (name == "dummy_current") dummy_current = value;
+      else if (name == "comparator_offset") comparator_offset = value;
+      else if (name == "comparator_noise") comparator_noise = value;
+      else if (name == "noise_seed") noise_seed = integer'(value);
+      else $fatal(1, "logic: unknown parameter %s in %s", name, path);
+    end
+    $fclose(handle);
+    for (int k = 1; k <= SEGMENTS; k++)
+      if (!(segment_current[k] > 0.0)) $fatal(1, "logic: no current for segment %0d in %s", k, path);
+  endtask
+
+  // Load a parameter file into the model and the bench
+  task automatic use_params(input string name);
+    string path;
+    path = {params_dir, "/", name, ".params"};
+    read_params(path);
+    dut.load(path);
+    $display("logic: parameters %s (offset %.3f mV, noise %.1f uV)", name,
+             comparator_offset * 1.0e3, comparator_noise * 1.0e6);
+  endtask
+
+  // Compute the levels from the readings
+  // Every source is a straight line in vout, so a segment alone gives
+  // v = T * I * (1 - s * L) / (1 - T * I * s), I with its correction, s its relative slope.
+  function automatic real level(input int segment, input int c);
+    real correction;
+    real base;
+    real scale;
+    real fixed;
+    real slope;
+    correction = 0.0;
+    for (int b = 0; b < WIDTH; b++)
+      if (c[b]) correction += correction_bit[(segment - 1) * WIDTH + b];
+    base = segment_current[segment] + correction;
+    scale = segment_slope[segment] / segment_current[segment];
+    fixed = main_transfer[LSB_BITS - 1] * base * (1.0 - scale * segment_level[segment]);
+    slope = main_transfer[LSB_BITS - 1] * base * scale;
+    return fixed / (1.0 - slope);
+  endfunction
+
+  function automatic real reference();
+    real sum;
+    sum = replica_transfer[0] * dummy_current;
+    for (int j = 0; j < LSB_BITS; j++) sum += replica_transfer[j] * lsb_current[j];
+    return sum;
+  endfunction
+
+  function automatic real step(input int segment);
+    return (level(segment, CODES - 1) - level(segment, 0)) / real'(CODES - 1);
+  endfunction
+
+  // Comparator input, less its offset, in either order
+  function automatic real overdrive(input int segment, input int c, input logic exchanged);
+    real difference;
+    difference = exchanged ? reference() - level(segment, c) : level(segment, c) - reference();
+    return difference - comparator_offset;
+  endfunction
+
+  // Predict one search without noise
+  // With levels rising in the code, the binary search ends on the largest code that the
+  // comparator keeps, or on 0.
+  function automatic int predicted_search(input int segment, input logic exchanged);
+    int result;
+    logic kept;
+    result = 0;
+    for (int c = 0; c < CODES; c++) begin
+      kept = exchanged ? overdrive(segment, c, 1'b1) > 0.0 : !(overdrive(segment, c, 1'b0) > 0.0);
+      if (kept) result = c;
+    end
+    return result;
+  endfunction
+
+  // Check that levels rise and no decision sits on a threshold
+  function automatic int premise_errors(input int segment);
+    int errors;
+    errors = 0;
+    for (int c = 0; c < CODES; c++) begin
+      if (c > 0 && !(level(segment, c) > level(segment, c - 1))) errors++;
+      for (int order = 0; order < 2; order++)
+        if ((overdrive(segment, c, order[0]) < 0.0 ? -overdrive(segment, c, order[0])
+                                                   : overdrive(segment, c, order[0])) < MARGIN * step(segment))
+          errors++;
+    end
+    return errors;
+  endfunction
+
+  // Measure a code's distance from the right level, in steps
+  // The right level is 64 LSB, the replica reference less a quarter step. Each search
+  // lands up to a step below its threshold and the dummy's quarter step centres the mean
+  // of the two, so the stored code is within 0.75 step of that level at any offset. The
+  // code nearest the reference itself can be a step above it when the offset is small.
+  function automatic real trim_error(input int segment, input int c);
+    return (level(segment, c) - reference()) / step(segment) + 0.25;
+  endfunction
+
+  // Find the right code as a fraction of a step
+  function automatic real right_code(input int segment);
+    real target;
+    target = reference() - 0.25 * step(segment);
+    for (int c = 0; c < CODES - 1; c++)
+      if (level(segment, c + 1) > target)
+        return real'(c) + (target - level(segment, c)) / (level(segment, c + 1) - level(segment, c));
+    return real'(CODES - 1);
+  endfunction
 
   task automatic report(input string name, input int errors, input string detail);
     if (errors == 0) begin
@@ -93,325 +255,680 @@ module liltrim_trim_tb;
     end
   endtask
 
-  task automatic set_balances(input real value, input real comparator_offset);
-    for (int s = 1; s <= SEGMENTS; s++) balance[s] = value;
-    offset = comparator_offset;
-  endtask
-
-  // Hold test_mode low, changing it away from the clock edges
-  task automatic hold_reset(input int cycles);
-    @(posedge clk);
-    #12 test_mode = 1'b0;
-    repeat (cycles) @(posedge clk);
-    #12 test_mode = 1'b1;
-    repeat (3) @(posedge clk);
-  endtask
-
-  // Watch a single-segment trim cycle by cycle
-  task automatic watch_single(input int segment, input logic [BITS-1:0] initial_codes,
-                              output int errors, output int cycles_high,
-                              output logic [WIDTH-1:0] first_code);
-    int swap_cycles;
-    int wait_cycles;
-    errors = 0;
-    cycles_high = 0;
-    swap_cycles = 0;
-    first_code = '0;
-    @(posedge clk);
-    #10 code_msb = 4'(segment);
-    trim_start = 1'b1;
-    wait_cycles = 0;
-    while (trim !== 1'b1 && wait_cycles < 10) begin
-      @(negedge clk);
-      wait_cycles++;
-    end
-    trim_start = 1'b0;
-    if (trim !== 1'b1) begin
-      $display("  no trim within 10 cycles of trim_start");
-      errors++;
-      return;
-    end
-    while (trim === 1'b1 && cycles_high < TIMEOUT) begin
-      if (seg !== 4'(segment)) errors++;
-      if (cmp_en !== 1'b1) errors++;
-      if (swap === 1'b1) swap_cycles++;
-      if (cycles_high < 2 && field(corr, segment) !== 6'd32) errors++;
-      if (cycles_high == 2 * WIDTH + 2) begin
-        first_code = dut.code_a;
-        if (field(corr, segment) !== 6'd32) errors++;
-      end
-      for (int s = 1; s <= SEGMENTS; s++)
-        if (s != segment && field(corr, s) !== field(initial_codes, s)) errors++;
-      cycles_high++;
-      @(negedge clk);
-    end
-    if (swap_cycles != CYCLES_PER_SEGMENT / 2) begin
-      $display("  swap high for %0d cycles", swap_cycles);
-      errors++;
-    end
-    if (cycles_high != CYCLES_PER_SEGMENT) begin
-      $display("  trim high for %0d cycles", cycles_high);
-      errors++;
-    end
-  endtask
-
-  // Trim one segment and compare its stored code
-  task automatic single_case(input string name, input int segment, input real value,
-                             input real comparator_offset, input int expected,
-                             input int expected_first);
-    int errors;
-    int cycles_high;
-    logic [WIDTH-1:0] first_code;
-    logic [BITS-1:0] initial_codes;
-    hold_reset(3);
-    set_balances(value, comparator_offset);
-    initial_codes = corr;
-    watch_single(segment, initial_codes, errors, cycles_high, first_code);
-    if (first_code != WIDTH'(expected_first)) begin
-      $display("  first search %0d, expected %0d", first_code, expected_first);
-      errors++;
-    end
-    if (field(corr, segment) != WIDTH'(expected)) begin
-      $display("  stored code %0d, expected %0d", field(corr, segment), expected);
-      errors++;
-    end
-    report(name, errors, $sformatf("(segment %0d, balance %.2f, offset %.2f, searches %0d and %0d, code %0d)",
-                                   segment, value, comparator_offset, first_code, second_search,
-                                   field(corr, segment)));
-  endtask
-
-  // Count output bits that are not 0 or 1
-  function automatic int unknown_outputs();
-    logic [BITS+7:0] outputs;
+  // Count bits that are neither 0 nor 1
+  function automatic int unknown_bits();
+    logic [BITS+7:0] bits;
     int count;
-    outputs = {trim, seg, swap, cmp_en, trim_sdo, corr};
+    bits = {dut.trim, dut.seg, dut.swap, dut.cmp_en, trim_sdo, corr};
     count = 0;
     for (int i = 0; i < BITS + 8; i++)
-      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
+      if (bits[i] !== 1'b0 && bits[i] !== 1'b1) count++;
     return count;
   endfunction
 
-  // Start from unknown state after test_mode is held low three cycles
-  task automatic case_unknown_start();
-    int errors;
-    int unknown_before;
-    int unknown;
-    int cycles_high;
-    logic [WIDTH-1:0] first_code;
-    errors = 0;
-    repeat (4) @(posedge clk);
-    trim_code = {SEGMENTS{6'b101010}};
-    #1 unknown_before = unknown_outputs();
-    hold_reset(3);
-    unknown = unknown_outputs();
-    if (unknown != 0) errors++;
-    if (trim !== 1'b0 || seg !== 4'd0 || swap !== 1'b0 || cmp_en !== 1'b0 || trim_sdo !== 1'b0)
-      errors++;
-    for (int s = 1; s <= SEGMENTS; s++) if (field(corr, s) !== 6'd32) errors++;
-    set_balances(40.2, 0.0);
-    watch_single(11, {SEGMENTS{6'd32}}, errors, cycles_high, first_code);
-    if (field(corr, 11) !== 6'd40) errors++;
-    if (unknown_outputs() != 0) errors++;
-    report("unknown_start", errors, $sformatf("(unknown output bits %0d before and %0d after reset, segment 11 code %0d)",
-                                              unknown_before, unknown, field(corr, 11)));
+  function automatic int idle_errors();
+    return int'(dut.trim !== 1'b0) + int'(dut.seg !== 4'd0) + int'(dut.swap !== 1'b0) +
+           int'(dut.cmp_en !== 1'b0) + int'(trim_sdo !== 1'b0);
+  endfunction
+
+  // Hold test_mode low, away from the clock edges
+  task automatic reset_logic(input int cycles);
+    @(negedge clk);
+    trim_start = 1'b0;
+    test_mode = 1'b0;
+    repeat (cycles) @(posedge clk);
+    @(negedge clk) test_mode = 1'b1;
+    repeat (4) @(negedge clk);
   endtask
 
-  // Single-segment trim of segment 8 returns to conversion
-  task automatic case_single_segment();
-    int errors;
-    int cycles_high;
-    int readout_bits;
-    logic [WIDTH-1:0] first_code;
-    hold_reset(3);
-    set_balances(20.0, 0.0);
-    balance[8] = 47.1;
-    watch_single(8, {SEGMENTS{6'd32}}, errors, cycles_high, first_code);
-    readout_bits = 0;
-    repeat (120) begin
+  // Give trim_start a rising edge with the segment on code[9:6]
+  task automatic raise_start(input int select);
+    @(negedge clk);
+    code = {4'(select), 6'd0};
+    trim_start = 1'b1;
+  endtask
+
+  // Wait for the trim that a trim_start edge starts
+  task automatic wait_trim(output int delay);
+    delay = 0;
+    while (dut.trim !== 1'b1 && delay < START_LIMIT) begin
       @(negedge clk);
-      if (trim_sdo !== 1'b0) readout_bits++;
-      if (trim !== 1'b0 || seg !== 4'd0 || cmp_en !== 1'b0 || swap !== 1'b0) errors++;
+      delay++;
     end
-    if (readout_bits != 0) begin
-      $display("  trim_sdo high for %0d cycles after a single-segment trim", readout_bits);
-      errors++;
-    end
-    for (int s = 1; s <= SEGMENTS; s++)
-      if (field(corr, s) !== (s == 8 ? 6'd47 : 6'd32)) errors++;
-    report("single_segment_8", errors, $sformatf("(%0d cycles, code %0d, no readout)",
-                                                 cycles_high, field(corr, 8)));
   endtask
 
-  // Full trim, readout, and write-back in normal mode
-  task automatic case_full_trim();
+  // Follow a trim from its start to the end of the readout
+  task automatic follow_trim(input int select, input logic release_start, output int errors,
+                             output logic [BITS-1:0] stream, output int delay);
+    int high;
+    int wrong_segment;
+    int noisy;
+    int expected;
+    errors = 0;
+    stream = 'x;
+    clear_records();
+    raise_start(select);
+    wait_trim(delay);
+    if (release_start) trim_start = 1'b0;
+    if (dut.trim !== 1'b1) begin
+      $display("  no trim within %0d cycles of trim_start", START_LIMIT);
+      errors++;
+      return;
+    end
+    if (delay != SYNC_CYCLES) begin
+      $display("  trim began %0d cycles after trim_start, not %0d", delay, SYNC_CYCLES);
+      errors++;
+    end
+
+    // Follow the segments
+    high = 0;
+    wrong_segment = 0;
+    while (dut.trim === 1'b1 && high < 2 * FULL_CYCLES) begin
+      expected = select == 0 ? high / CYCLES_PER_SEGMENT + 1 : select;
+      if (dut.seg !== 4'(expected) || dut.cmp_en !== 1'b1 || trim_sdo !== 1'b0) wrong_segment++;
+      high++;
+      @(negedge clk);
+    end
+    if (wrong_segment != 0) begin
+      $display("  wrong segment, strobe or trim_sdo in %0d cycles", wrong_segment);
+      errors++;
+    end
+    if (high != (select == 0 ? FULL_CYCLES : CYCLES_PER_SEGMENT)) begin
+      $display("  trim high for %0d cycles", high);
+      errors++;
+    end
+
+    // Read the start bit and the code bits
+    noisy = 0;
+    if (select == 0) begin
+      if (trim_sdo !== 1'b1) begin
+        $display("  no start bit as the trim ends");
+        errors++;
+      end
+      for (int i = BITS - 1; i >= 0; i--) begin
+        @(negedge clk);
+        stream[i] = trim_sdo;
+      end
+      repeat (10) begin
+        @(negedge clk);
+        if (trim_sdo !== 1'b0 || dut.trim !== 1'b0) noisy++;
+      end
+    end else begin
+      repeat (QUIET_CYCLES) begin
+        if (trim_sdo !== 1'b0 || dut.trim !== 1'b0) noisy++;
+        @(negedge clk);
+      end
+    end
+    if (noisy != 0) begin
+      $display("  trim_sdo or trim high in %0d cycles after the readout", noisy);
+      errors++;
+    end
+  endtask
+
+  // Rebuild trim_code from the stream, segment 1 first and MSB first
+  function automatic logic [BITS-1:0] written_back(input logic [BITS-1:0] stream);
+    logic [BITS-1:0] written;
+    for (int i = 0; i < BITS; i++)
+      written[(i / WIDTH) * WIDTH + WIDTH - 1 - i % WIDTH] = stream[BITS - 1 - i];
+    return written;
+  endfunction
+
+  // Compare stored codes with the prediction and the bound
+  // Without noise both searches must end where predicted, and the stored code must be
+  // their mean with a half rounded up.
+  task automatic check_segments(input int first, input int last, input logic exact, input real bound,
+                                output int errors, output string detail);
+    int   landed;
+    int   a;
+    int   b;
+    int   ties;
+    int   off_prediction;
+    real  error;
+    real  worst;
+    real  right;
+    string codes;
+    errors = 0;
+    ties = 0;
+    off_prediction = 0;
+    worst = 0.0;
+    codes = "";
+    for (int k = first; k <= last; k++) begin
+      landed = field(corr, k);
+      a = predicted_search(k, 1'b0);
+      b = predicted_search(k, 1'b1);
+      right = right_code(k);
+      error = trim_error(k, landed);
+      codes = {codes, $sformatf(" %0d", landed)};
+      if (exact) begin
+        if (premise_errors(k) != 0) begin
+          $display("  segment %0d: levels not rising or a decision on its threshold", k);
+          errors++;
+        end
+        if ((a + b) % 2 == 1) ties++;
+        if (first_search[k] != a || second_search[k] != b) begin
+          $display("  segment %0d: searches %0d and %0d, predicted %0d and %0d", k,
+                   first_search[k], second_search[k], a, b);
+          errors++;
+        end
+        if (landed != (a + b + 1) / 2) begin
+          $display("  segment %0d: stored %0d, mean of %0d and %0d rounds to %0d", k, landed, a, b,
+                   (a + b + 1) / 2);
+          errors++;
+        end
+      end else if (landed != (a + b + 1) / 2) begin
+        off_prediction++;
+      end
+      if (right > 0.0 && right < real'(CODES - 1)) begin
+        if ((error < 0.0 ? -error : error) > bound) begin
+          $display("  segment %0d: code %0d is %.3f steps from the right code %.3f", k, landed,
+                   error, right);
+          errors++;
+        end
+        if ((error < 0.0 ? -error : error) > (worst < 0.0 ? -worst : worst)) worst = error;
+      end
+    end
+    $display("  codes%s", codes);
+    if (exact) detail = $sformatf("(worst %.3f steps against %.2f, %0d ties)", worst, bound, ties);
+    else detail = $sformatf("(worst %.3f steps against %.2f, %0d codes off the noiseless prediction)",
+                            worst, bound, off_prediction);
+  endtask
+
+  // Trim every segment at one offset
+  task automatic case_segments(input string name, input string params);
     int errors;
-    int cycles_high;
-    int wait_cycles;
-    int expected [1:SEGMENTS];
-    int seg_errors;
+    int sequence_errors;
+    int delay;
+    string detail;
+    logic [BITS-1:0] stream;
+    use_params(params);
+    reset_logic(3);
+    follow_trim(0, 1'b1, sequence_errors, stream, delay);
+    check_segments(1, SEGMENTS, 1'b1, BOUND, errors, detail);
+    report(name, errors + sequence_errors, detail);
+  endtask
+
+  // Trim one segment on a tie
+  task automatic case_tie(input string name, input string params, input int segment);
+    int errors;
+    int sequence_errors;
+    int delay;
+    int others;
+    string detail;
+    logic [BITS-1:0] stream;
+    use_params(params);
+    reset_logic(3);
+    follow_trim(segment, 1'b1, sequence_errors, stream, delay);
+    check_segments(segment, segment, 1'b1, BOUND, errors, detail);
+    if ((first_search[segment] + second_search[segment]) % 2 != 1) begin
+      $display("  searches %0d and %0d are no tie", first_search[segment], second_search[segment]);
+      errors++;
+    end
+    others = 0;
+    for (int k = 1; k <= SEGMENTS; k++) if (k != segment && field(corr, k) != PRESET) others++;
+    if (others != 0) begin
+      $display("  %0d other segments left 32", others);
+      errors++;
+    end
+    report(name, errors + sequence_errors,
+           $sformatf("(segment %0d, searches %0d and %0d, code %0d) %s", segment, first_search[segment],
+                     second_search[segment], field(corr, segment), detail));
+  endtask
+
+  // Trim a segment outside the correction range
+  // The search must stop at the end of the range, never wrap.
+  task automatic case_saturate(input string name, input int segment, input int end_code);
+    int errors;
+    int sequence_errors;
+    int delay;
+    int expected [0:MAX_TRIALS-1];
+    int expected_count;
+    int trial;
+    string trail;
+    logic [BITS-1:0] stream;
+    use_params("saturate");
+    reset_logic(3);
+    follow_trim(segment, 1'b1, sequence_errors, stream, delay);
+    errors = 0;
+
+    // Trials of both searches, then the stored mean when it differs
+    expected_count = 0;
+    for (int search = 0; search < 2; search++) begin
+      trial = PRESET;
+      for (int b = WIDTH - 1; b >= 0; b--) begin
+        expected[expected_count] = trial;
+        expected_count++;
+        if (b > 0) trial = end_code == 0 ? trial - (1 << (b - 1)) : trial + (1 << (b - 1));
+      end
+    end
+    if (end_code == 0) begin
+      expected[expected_count] = 0;
+      expected_count++;
+    end
+    trail = "";
+    for (int i = 0; i < trial_count[segment] && i < MAX_TRIALS; i++)
+      trail = {trail, $sformatf(" %0d", trials[segment][i])};
+    if (trial_count[segment] != expected_count) begin
+      $display("  %0d trial codes, expected %0d:%s", trial_count[segment], expected_count, trail);
+      errors++;
+    end else begin
+      for (int i = 0; i < expected_count; i++)
+        if (trials[segment][i] != expected[i]) begin
+          $display("  trial %0d is %0d, expected %0d:%s", i, trials[segment][i], expected[i], trail);
+          errors++;
+        end
+    end
+    if (predicted_search(segment, 1'b0) != end_code || predicted_search(segment, 1'b1) != end_code) begin
+      $display("  segment %0d is not outside the range in these readings", segment);
+      errors++;
+    end
+    if (first_search[segment] != end_code || second_search[segment] != end_code ||
+        field(corr, segment) != end_code) begin
+      $display("  searches %0d and %0d, stored %0d", first_search[segment], second_search[segment],
+               field(corr, segment));
+      errors++;
+    end
+    report(name, errors + sequence_errors,
+           $sformatf("(segment %0d, trials%s, code %0d)", segment, trail, field(corr, segment)));
+  endtask
+
+  // Trim, read out and write back in normal mode
+  task automatic case_full_readout();
+    int errors;
+    int sequence_errors;
+    int delay;
+    int stream_errors;
+    int written_errors;
+    real expected_vout;
+    string detail;
     logic [BITS-1:0] stream;
     logic [BITS-1:0] written;
-    int start_delay;
-    int trailing;
+    use_params("spread");
+    reset_logic(3);
+    follow_trim(0, 1'b1, sequence_errors, stream, delay);
+    check_segments(1, SEGMENTS, 1'b1, BOUND, errors, detail);
+
+    // Compare the stream with the stored codes
+    written = written_back(stream);
+    stream_errors = 0;
+    for (int k = 1; k <= SEGMENTS; k++)
+      if (field(written, k) != field(corr, k)) begin
+        $display("  segment %0d read out as %0d, stored %0d", k, field(written, k), field(corr, k));
+        stream_errors++;
+      end
+
+    // Write back and convert in normal mode
+    @(negedge clk);
+    test_mode = 1'b0;
+    trim_code = written;
+    code = 10'd64;
+    #1;
+    written_errors = 0;
+    for (int k = 1; k <= SEGMENTS; k++)
+      if (field(corr, k) != field(written, k)) begin
+        $display("  segment %0d takes %0d in normal mode, written %0d", k, field(corr, k), field(written, k));
+        written_errors++;
+      end
+    repeat (2) @(negedge clk);
+    expected_vout = level(1, field(written, 1));
+    if ((vout - expected_vout < 0.0 ? expected_vout - vout : vout - expected_vout) > 1.0e-9) begin
+      $display("  code 64 gives %.6f mV, segment 1 at its code %.6f mV", vout * 1.0e3, expected_vout * 1.0e3);
+      written_errors++;
+    end
+    report("full_trim_readout", errors + sequence_errors + stream_errors + written_errors,
+           $sformatf("(%0d cycles to the start bit, %0d segments read back wrong, %0d wrong in normal mode) %s",
+                     delay + FULL_CYCLES, stream_errors, written_errors, detail));
+    trim_code = {SEGMENTS{6'b010011}};
+    code = '0;
+  endtask
+
+  // Power up in test mode, reset with three cycles of test_mode low, then trim
+  task automatic case_power_up();
+    int errors;
+    int sequence_errors;
+    int code_errors;
+    int unknown_before;
+    int unknown_after;
+    int preset_errors;
+    int delay;
+    string detail;
+    logic [BITS-1:0] stream;
+    #1;
+    use_params("plus");
+    repeat (4) @(negedge clk);
+    unknown_before = unknown_bits();
     errors = 0;
-    seg_errors = 0;
-    expected = '{3, 60, 17, 42, 0, 63, 31, 32, 8, 55, 26, 39, 12, 47, 21};
-    for (int s = 1; s <= SEGMENTS; s++)
-      balance[s] = real'(expected[s]) + 0.1 * real'((s % 7) - 3);
-    offset = 0.15;
-    hold_reset(3);
-
-    // Run the sequence and follow the segment under trim
-    @(posedge clk);
-    #10 code_msb = 4'd0;
-    trim_start = 1'b1;
-    wait_cycles = 0;
-    while (trim !== 1'b1 && wait_cycles < 10) begin
-      @(negedge clk);
-      wait_cycles++;
-    end
-    trim_start = 1'b0;
-    cycles_high = 0;
-    while (trim === 1'b1 && cycles_high < TIMEOUT) begin
-      if (int'(seg) != cycles_high / CYCLES_PER_SEGMENT + 1) seg_errors++;
-      cycles_high++;
-      @(negedge clk);
-    end
-    if (seg_errors != 0) begin
-      $display("  segment order wrong in %0d cycles", seg_errors);
+    if (unknown_before == 0) begin
+      $display("  no unknown bit after power-up in test mode");
       errors++;
     end
-    if (cycles_high != SEGMENTS * CYCLES_PER_SEGMENT) begin
-      $display("  trim high for %0d cycles", cycles_high);
+    reset_logic(3);
+    unknown_after = unknown_bits();
+    preset_errors = idle_errors();
+    for (int k = 1; k <= SEGMENTS; k++) if (field(corr, k) != PRESET) preset_errors++;
+    if (unknown_after != 0 || preset_errors != 0) begin
+      $display("  %0d unknown bits and %0d bits off idle after reset", unknown_after, preset_errors);
       errors++;
     end
-
-    // Read the start bit and the 90 code bits
-    start_delay = 0;
-    while (trim_sdo !== 1'b1 && start_delay < 10) begin
-      @(negedge clk);
-      start_delay++;
+    follow_trim(0, 1'b1, sequence_errors, stream, delay);
+    check_segments(1, SEGMENTS, 1'b1, BOUND, code_errors, detail);
+    if (written_back(stream) !== corr) begin
+      $display("  readout differs from the stored codes");
+      errors++;
     end
-    if (start_delay != 0) begin
-      $display("  start bit %0d cycles after trim fell", start_delay);
+    report("power_up_unknown", errors + sequence_errors + code_errors,
+           $sformatf("(%0d unknown bits before reset, %0d after) %s", unknown_before, unknown_after, detail));
+  endtask
+
+  // Give trim_start its edge as test_mode rises
+  // The tester's procedure gives no wait between the two, so the case also finds the
+  // first cycle after the rise at which an edge is taken.
+  task automatic case_start_with_mode();
+    int errors;
+    int delay;
+    int earliest;
+    string detail;
+    errors = 0;
+    earliest = -1;
+    use_params("plus");
+    for (int wait_cycles = 0; wait_cycles <= 4 && earliest < 0; wait_cycles++) begin
+      @(negedge clk);
+      trim_start = 1'b0;
+      test_mode = 1'b0;
+      repeat (3) @(posedge clk);
+      @(negedge clk);
+      test_mode = 1'b1;
+      repeat (wait_cycles) @(negedge clk);
+      code = {4'd8, 6'd0};
+      trim_start = 1'b1;
+      wait_trim(delay);
+      if (dut.trim === 1'b1) begin
+        earliest = wait_cycles;
+        repeat (2 * CYCLES_PER_SEGMENT) @(negedge clk);
+      end
+      trim_start = 1'b0;
+    end
+    if (earliest != 0) errors++;
+    if (earliest < 0) detail = "(no edge within 4 cycles of the test_mode rise started a trim)";
+    else detail = $sformatf("(an edge %0d cycles after the test_mode rise is the first taken)", earliest);
+    report("start_with_mode_rise", errors, detail);
+  endtask
+
+  // Raise trim_start again during a search
+  // The sequencer takes an edge only when idle: the trim goes on unchanged, and the
+  // edge is not kept for later.
+  task automatic case_restart_in_search();
+    int errors;
+    int code_errors;
+    int high;
+    int wrong_segment;
+    int delay;
+    int late;
+    string detail;
+    logic [BITS-1:0] stream;
+    use_params("minus");
+    reset_logic(3);
+    clear_records();
+    errors = 0;
+    raise_start(0);
+    wait_trim(delay);
+
+    // Pulse trim_start with segment 9 selected, in segment 5
+    high = 0;
+    wrong_segment = 0;
+    while (dut.trim === 1'b1 && high < 2 * FULL_CYCLES) begin
+      if (high == 4 * CYCLES_PER_SEGMENT + 6) trim_start = 1'b0;
+      if (high == 4 * CYCLES_PER_SEGMENT + 9) begin
+        code = {4'd9, 6'd0};
+        trim_start = 1'b1;
+      end
+      if (dut.seg !== 4'(high / CYCLES_PER_SEGMENT + 1)) wrong_segment++;
+      high++;
+      @(negedge clk);
+    end
+    if (wrong_segment != 0 || high != FULL_CYCLES) begin
+      $display("  trim ran %0d cycles with %0d cycles on the wrong segment", high, wrong_segment);
+      errors++;
+    end
+    if (trim_sdo !== 1'b1) begin
+      $display("  no start bit");
       errors++;
     end
     for (int i = BITS - 1; i >= 0; i--) begin
       @(negedge clk);
       stream[i] = trim_sdo;
     end
-    trailing = 0;
-    repeat (20) begin
+    late = 0;
+    repeat (QUIET_CYCLES) begin
       @(negedge clk);
-      if (trim_sdo !== 1'b0) trailing++;
+      if (dut.trim !== 1'b0 || trim_sdo !== 1'b0) late++;
     end
-    if (trailing != 0) begin
-      $display("  trim_sdo high for %0d cycles after the readout", trailing);
+    if (late != 0) begin
+      $display("  trim or trim_sdo high in %0d cycles after the readout", late);
       errors++;
     end
-
-    // Check the stored codes in test mode
-    for (int s = 1; s <= SEGMENTS; s++)
-      if (field(corr, s) != WIDTH'(expected[s])) begin
-        $display("  segment %0d stored %0d, expected %0d", s, field(corr, s), expected[s]);
-        errors++;
-      end
-
-    // Write the read codes back, segment 1 first in the stream
-    for (int i = 0; i < BITS; i++) begin
-      int segment;
-      int position;
-      segment = i / WIDTH + 1;
-      position = WIDTH - 1 - i % WIDTH;
-      written[(segment - 1) * WIDTH + position] = stream[BITS - 1 - i];
+    if (written_back(stream) !== corr) begin
+      $display("  readout differs from the stored codes");
+      errors++;
     end
-    @(posedge clk);
-    #12 test_mode = 1'b0;
-    trim_code = written;
-    #5;
-    for (int s = 1; s <= SEGMENTS; s++)
-      if (field(corr, s) != WIDTH'(expected[s])) begin
-        $display("  segment %0d written back as %0d, expected %0d", s, field(corr, s), expected[s]);
-        errors++;
-      end
-    if (corr !== trim_code) errors++;
-    repeat (3) @(posedge clk);
-    #12 test_mode = 1'b1;
-    repeat (3) @(posedge clk);
-    report("full_trim_readout", errors, $sformatf("(%0d cycles, start bit after %0d cycles)",
-                                                  cycles_high, start_delay));
+    check_segments(1, SEGMENTS, 1'b1, BOUND, code_errors, detail);
+    report("restart_in_search", errors + code_errors, $sformatf("(edge ignored, no trim after the readout) %s", detail));
+    trim_start = 1'b0;
   endtask
 
-  // Drop test_mode in the middle of a search
-  task automatic case_reset_in_search();
+  // Raise trim_start again during the readout
+  // The edge is ignored as in a search.
+  task automatic case_restart_in_readout();
     int errors;
+    int delay;
+    int late;
     int started;
-    int cycles_high;
-    logic [WIDTH-1:0] first_code;
+    int cycles;
+    logic [BITS-1:0] stream;
+    use_params("minus");
+    reset_logic(3);
     errors = 0;
-    trim_code = {SEGMENTS{6'b010110}};
-    hold_reset(3);
-    set_balances(12.2, 0.0);
-
-    // Start a full trim and stop it in segment 2
-    @(posedge clk);
-    #10 code_msb = 4'd0;
-    trim_start = 1'b1;
-    repeat (3 + CYCLES_PER_SEGMENT + 9) @(posedge clk);
-    if (trim !== 1'b1 || seg !== 4'd2) begin
-      $display("  not searching segment 2 initial_codes the reset");
+    raise_start(0);
+    wait_trim(delay);
+    trim_start = 1'b0;
+    cycles = 0;
+    while (dut.trim === 1'b1 && cycles < 2 * FULL_CYCLES) begin
+      @(negedge clk);
+      cycles++;
+    end
+    for (int i = BITS - 1; i >= 0; i--) begin
+      @(negedge clk);
+      if (i == BITS - 20) begin
+        code = {4'd3, 6'd0};
+        trim_start = 1'b1;
+      end
+      stream[i] = trim_sdo;
+    end
+    late = 0;
+    repeat (QUIET_CYCLES) begin
+      @(negedge clk);
+      if (dut.trim !== 1'b0 || trim_sdo !== 1'b0) late++;
+    end
+    if (late != 0) begin
+      $display("  trim or trim_sdo high in %0d cycles after the readout", late);
       errors++;
     end
-    #17 test_mode = 1'b0;
+    if (written_back(stream) !== corr) begin
+      $display("  readout differs from the stored codes");
+      errors++;
+    end
+
+    // A fresh edge once idle starts a trim
+    trim_start = 1'b0;
+    repeat (2) @(negedge clk);
+    raise_start(3);
+    wait_trim(delay);
+    started = dut.trim === 1'b1;
+    trim_start = 1'b0;
+    repeat (2 * CYCLES_PER_SEGMENT) @(negedge clk);
+    if (!started || dut.trim !== 1'b0) begin
+      $display("  an edge after the readout did not give one single-segment trim");
+      errors++;
+    end
+    report("restart_in_readout", errors, "(edge ignored, readout intact, a later edge starts a trim)");
+  endtask
+
+  // Drop test_mode with trim_start held high
+  // Outputs go idle at once; after three cycles low the codes are back at 32 and
+  // nothing restarts.
+  task automatic mode_drop_checks(output int errors);
+    int started;
+    errors = 0;
+    #7;
+    test_mode = 1'b0;
     #1;
-    if (trim !== 1'b0 || seg !== 4'd0 || swap !== 1'b0 || cmp_en !== 1'b0 || trim_sdo !== 1'b0) begin
+    if (idle_errors() != 0) begin
       $display("  outputs still active 1 ns after test_mode fell");
       errors++;
     end
     if (corr !== trim_code) begin
-      $display("  corr does not follow trim_code in normal mode");
+      $display("  corr does not take trim_code 1 ns after test_mode fell");
+      errors++;
+    end
+    if (vref != 0.0) begin
+      $display("  replica still driven 1 ns after test_mode fell");
       errors++;
     end
     repeat (3) @(posedge clk);
-
-    // Release with trim_start still high, which must not start a trim
-    #12 test_mode = 1'b1;
+    @(negedge clk) test_mode = 1'b1;
     started = 0;
-    repeat (10) begin
+    repeat (20) begin
       @(negedge clk);
-      if (trim !== 1'b0) started++;
+      if (dut.trim !== 1'b0 || trim_sdo !== 1'b0) started++;
     end
     if (started != 0) begin
-      $display("  a held trim_start started a trim after reset");
+      $display("  trim or trim_sdo high in %0d cycles with trim_start held", started);
       errors++;
     end
-    for (int s = 1; s <= SEGMENTS; s++)
-      if (field(corr, s) !== 6'd32) begin
-        $display("  segment %0d not reset to 32", s);
+    for (int k = 1; k <= SEGMENTS; k++)
+      if (field(corr, k) != PRESET) begin
+        $display("  segment %0d holds %0d, not 32", k, field(corr, k));
         errors++;
       end
-    trim_start = 1'b0;
-    repeat (2) @(posedge clk);
-
-    // Trim again after the reset
-    watch_single(2, {SEGMENTS{6'd32}}, errors, cycles_high, first_code);
-    if (field(corr, 2) !== 6'd12) errors++;
-    report("reset_in_search", errors, $sformatf("(segment 2 after reset %0d)", field(corr, 2)));
   endtask
 
+  // Drop test_mode in a search, then trim one segment
+  task automatic case_drop_in_search();
+    logic placed;
+    int errors;
+    int trim_errors;
+    int code_errors;
+    int delay;
+    string detail;
+    logic [BITS-1:0] stream;
+    use_params("plus");
+    reset_logic(3);
+    trim_code = {SEGMENTS{6'b010110}};
+    raise_start(0);
+    wait_trim(delay);
+    repeat (5 * CYCLES_PER_SEGMENT + 9) @(negedge clk);
+    placed = dut.seg === 4'd6 && dut.trim === 1'b1;
+    mode_drop_checks(errors);
+    if (!placed) begin
+      $display("  not in segment 6 before the drop");
+      errors++;
+    end
+    trim_start = 1'b0;
+    repeat (2) @(negedge clk);
+    follow_trim(6, 1'b1, trim_errors, stream, delay);
+    check_segments(6, 6, 1'b1, BOUND, code_errors, detail);
+    report("drop_in_search", errors + trim_errors + code_errors, $sformatf("(then segment 6 trims to %0d) %s",
+                                                            field(corr, 6), detail));
+    trim_code = {SEGMENTS{6'b010011}};
+  endtask
+
+  // Drop test_mode in the readout
+  task automatic case_drop_in_readout();
+    logic placed;
+    int errors;
+    int delay;
+    int cycles;
+    int sent;
+    use_params("plus");
+    reset_logic(3);
+    trim_code = {SEGMENTS{6'b101001}};
+    raise_start(0);
+    wait_trim(delay);
+    cycles = 0;
+    while (dut.trim === 1'b1 && cycles < 2 * FULL_CYCLES) begin
+      @(negedge clk);
+      cycles++;
+    end
+    repeat (40) @(negedge clk);
+    placed = dut.logic_core.reading === 1'b1;
+    mode_drop_checks(errors);
+    if (!placed) begin
+      $display("  not in the readout before the drop");
+      errors++;
+    end
+    sent = 0;
+    repeat (QUIET_CYCLES) begin
+      @(negedge clk);
+      if (trim_sdo !== 1'b0) sent++;
+    end
+    if (sent != 0) begin
+      $display("  readout resumed for %0d cycles", sent);
+      errors++;
+    end
+    report("drop_in_readout", errors, "(outputs idle at once, codes back at 32, no restart)");
+    trim_start = 1'b0;
+    trim_code = {SEGMENTS{6'b010011}};
+  endtask
+
+  // Trim with the comparator's noise
+  // A decision errs only where the noise exceeds the trial's distance from the threshold,
+  // and the search then ends no further from its noiseless result than that noise. The
+  // bound widens by four sigma, which covers the 180 decisions of a trim with 99% odds.
+  task automatic case_noise();
+    int errors;
+    int sequence_errors;
+    int delay;
+    real bound;
+    string detail;
+    logic [BITS-1:0] stream;
+    use_params("noise");
+    reset_logic(3);
+    follow_trim(0, 1'b1, sequence_errors, stream, delay);
+    bound = BOUND + NOISE_SIGMAS * comparator_noise / step(1);
+    check_segments(1, SEGMENTS, 1'b0, bound, errors, detail);
+    if (!(comparator_noise > 0.0)) begin
+      $display("  the noise is off in these readings");
+      errors++;
+    end
+    report("noise_seed_5", errors + sequence_errors, detail);
+  endtask
+
+  // Stop a bench that hangs
   initial begin
-    $display("logic: trim logic testbench, %0d segments of %0d bits", SEGMENTS, WIDTH);
-    case_unknown_start();
-    single_case("balance_0p95_step", 5, 20.95, 0.0, 21, 21);
-    single_case("offset_plus_3", 9, 20.95, 3.0, 21, 18);
-    single_case("offset_minus_3", 4, 20.95, -3.0, 21, 24);
-    case_single_segment();
-    case_full_trim();
-    single_case("tie_odd_segment_a_low", 3, 20.95, 0.5, 21, 20);
-    single_case("tie_odd_segment_a_high", 3, 20.95, -0.5, 21, 21);
-    single_case("tie_even_segment_a_low", 6, 40.95, 0.5, 41, 40);
-    single_case("tie_even_segment_a_high", 6, 40.95, -0.5, 41, 41);
-    case_reset_in_search();
+    #(WATCHDOG);
+    $fatal(1, "logic: still running at %.0f us", WATCHDOG / 1.0e3);
+  end
+
+  initial begin
+    if (!$value$plusargs("logic_params=%s", params_dir)) $fatal(1, "logic: no +logic_params=FOLDER");
+    $display("logic: trim logic in the model, %0d segments of %0d bits", SEGMENTS, WIDTH);
+    case_power_up();
+    case_segments("offset_zero", "zero");
+    case_segments("offset_plus", "plus");
+    case_segments("offset_minus", "minus");
+    case_segments("offset_wide", "wide");
+    case_tie("tie_odd_segment_a_high", "tie_plus", 3);
+    case_tie("tie_odd_segment_a_low", "tie_minus", 3);
+    case_tie("tie_even_segment_a_high", "tie_plus", 6);
+    case_tie("tie_even_segment_a_low", "tie_minus", 6);
+    case_saturate("saturate_at_63", 4, CODES - 1);
+    case_saturate("saturate_at_0", 11, 0);
+    case_full_readout();
+    case_restart_in_search();
+    case_restart_in_readout();
+    case_drop_in_search();
+    case_drop_in_readout();
+    case_start_with_mode();
+    case_noise();
     $display("logic: %0d passed, %0d failed", passed, failed);
     $finish;
   end
