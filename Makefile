@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists top-typical test unit-test signoff pending crossings
+.PHONY: all build netlists top-typical test unit-test signoff plots pending crossings
 all: build top-typical
 
 build: netlists cosim layout
@@ -31,7 +31,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/home/.xschem
 top-typical: build
 	signoff sim signoff/liltrim.toml top --corner tt --samples 0
 
-test: build unit-test logic-test signoff pending
+test: build unit-test logic-test signoff plots pending
 
 unit-test:
 	tclsh tests/all.tcl
@@ -50,6 +50,13 @@ CROSSING_BENCHES := comparator preamp headroom step corr_step
 crossings: build
 	set -o pipefail; signoff sim tb/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
 	    --out build/crossings 2>&1 | tee build/crossings.log
+
+# Datasheet curves from the sign-off run, into build/plots
+PLOT_SPEC ?= build/signoff/liltrim/spec
+PLOT_RUN ?= run of commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+
+plots:
+	tclsh doc/plot_figures.tcl $(PLOT_SPEC) build/plots "$(PLOT_RUN)"
 
 pending:
 	@echo "Open items (signoff/pending):"

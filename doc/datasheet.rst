@@ -32,10 +32,11 @@ Pins
      - 1 selects trim mode; 0 is normal operation and holds the trim logic in reset
    * - trim_start
      - in
-     - a rising edge starts a trim; code[9:6] is latched with it (0 trims all segments, k trims segment k)
+     - a rising edge starts a trim; code[9:6] is read when the logic takes the edge, three clk cycles later
+       (0 trims all segments, k trims segment k)
    * - trim_sdo
      - out
-     - serial readout of the trimmed codes
+     - serial readout after a full trim: a start bit of 1, then 90 code bits, segment 1 first, MSB first
    * - trim_code[89:0]
      - in
      - static correction codes used in normal mode; segment k takes trim_code[6k-1:6k-6], MSB at 6k-1
@@ -69,18 +70,87 @@ stored code is the mean of the two with every half rounded up, so the comparator
 Tester procedure
 ----------------
 
-1. Power up vdd with clk running and hold test_mode low for at least three clk cycles, because a part powered up
-   in test mode starts with unknown state.
-2. Raise test_mode. Set code[9:6] to 0 and give trim_start a rising edge.
-3. Watch trim_sdo, which stays low during the trim. About 423 clk cycles after the trim_start edge (three to
+1. Power up vdd with clk running at 20 MHz and hold test_mode low for at least three clk cycles, because a part
+   powered up in test mode starts with unknown state. Keep trim_start low.
+2. Set code[9:6] to 0, raise test_mode and give trim_start a rising edge, in the same cycle or later. Hold
+   code[9:6] until the trim begins, three clk cycles after the edge.
+3. Watch trim_sdo, which stays low during the trim. 423 clk cycles after the trim_start edge (three to
    synchronise it and 420 for the fifteen segments) it sends a start bit of 1.
-4. Read the 90 code bits on the next 90 rising edges of clk, segment 1 first and MSB first.
+4. Read the 90 code bits on the next 90 clk cycles, one a cycle, segment 1 first and MSB first. trim_sdo
+   changes on the rising edge of clk, so sample it on the falling edge. It returns low after the last bit.
 5. With test_mode still high, the DAC converts code with the trimmed codes, so the part can be measured trimmed.
 6. Write the 90 bits back to trim_code in the order read (segment k at trim_code[6k-1:6k-6], MSB at 6k-1) and
-   lower test_mode.
+   lower test_mode. From then on the part converts with trim_code, whatever the state of the logic.
 
-To trim one segment, latch k on code[9:6] with trim_start. The segment is trimmed in 28 cycles and the part
-returns to conversion with its new code, without a readout.
+A full trim with readout takes 514 clk cycles, 25.7 us. To trim one segment, set k on code[9:6] with the
+trim_start edge. The segment is trimmed in 28 cycles and the part returns to conversion with its new code,
+without a readout. A code of 0 or 63 in the readout means that the segment's search ran to the end of the
+correction range, and the part should be rejected.
+
+The logic bench (tests/logic) runs each of the following cases around the model, and the Icarus reset test
+runs the synthesised netlist from power-up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Misuse
+     - What the tester sees
+   * - trim_start raised again during a trim
+     - The edge is ignored and not kept for later. The trim and its readout run to the end unchanged.
+   * - trim_start raised again during the readout
+     - The edge is ignored and the readout is intact. A later edge, with the logic idle, starts a new trim.
+   * - test_mode dropped during a trim
+     - trim, swap and trim_sdo fall at once and the correction sources take trim_code. Every stored code returns
+       to 32. A trim_start held high through the reset starts nothing when test_mode rises again.
+   * - test_mode dropped during the readout
+     - trim_sdo falls at once and the readout stops; the codes are lost and the trim must be run again.
+   * - a segment so far off that its search runs out of range
+     - The search stops at 0 or 63 and never wraps. The readout shows 0 or 63 for that segment.
+   * - power-up with test_mode already high
+     - The state is unknown until test_mode has been low for three clk cycles, after which every output is
+       known and a trim runs normally.
+
+Model
+-----
+
+model/liltrim_model.sv is a real-number SystemVerilog model of the macro for the loop's system simulation. It
+holds the trim logic RTL itself, so the codes that it gives are the logic's, both input orders and the rounding
+included. Its output is the superposition of the sources on the main ladder: each segment's current with its
+correction source's six bit currents, each LSB cell's current through its ladder transfer, and the dummy's on
+the replica in trim. Every source current is a straight line in vout, so the output is solved in closed form.
+The comparator decides on the difference of the two ladder levels less its offset, plus a Gaussian noise drawn
+for every decision. The model has no settling: a level is final one clk cycle after the code changes.
+
+The model reads its parameters from a file named by the plusarg +liltrim_params. The benches write that file
+from transistor simulations made in the same run, at the same corner and mismatch seed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Linearity bench (core extracted)
+     - Yield bench (leaf schematics)
+   * - segment currents and their slope in vout
+     - main-ladder level of each segment alone, then lifted to its carry by a test current
+     - each segment into its own source at the trim level and at its carry level
+   * - correction bit currents
+     - current of each correction source into its cs port, one bit at a time
+     - each correction source into a source at its segment's cs potential
+   * - LSB and dummy currents, ladder transfers
+     - levels of each cell on both ladders; the main ladder's output resistance by a test current, its inner
+       transfers at their design ratio to it
+     - each cell into its own source; both ladders by a test current into each node
+   * - comparator offset
+     - input difference at which the preamplifier's outputs balance, at this seed (the latch's own offset is
+       left out)
+     - the same
+   * - comparator noise
+     - .noise of the preamplifier and latch with 1 kOhm kit resistors at the inputs, from 100 kHz up, referred by
+       the gain; an estimate, because ngspice has no periodic noise analysis
+     - the same
+
+model_agreement holds the model's carry DNL to the extracted core's, with the same trim codes, within 0.15 LSB.
+The SFDR row uses the trimmed model's static transfer, so it holds the static nonlinearity only.
 
 Layout
 ------
