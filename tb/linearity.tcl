@@ -228,14 +228,9 @@ if {[catch {set comparator [bench::comparator $dir [get reference]]} message]} {
     puts stderr "linearity: $message"
     exit 1
 }
-dict set parameters comparator_offset [dict get $comparator comparator_offset]
-dict set parameters comparator_noise [dict get $comparator comparator_noise]
-dict set parameters noise_seed [expr {$seed + 1}]
 
 # Model trim
-set parameter_file [file join $dir model.params]
-bench::write_parameters $parameter_file $parameters
-if {[catch {set model [bench::model $dir $parameter_file]} message]} {
+if {[catch {set model [bench::trim $dir $parameters $comparator $seed]} message]} {
     puts stderr "linearity: $message"
     exit 1
 }

@@ -183,6 +183,16 @@ proc bench::model {dir parameters} {
     return [dict create codes $codes transfer $transfer]
 }
 
+# Trim with the model from the array's parameters and the comparator at this seed
+proc bench::trim {dir parameters comparator seed} {
+    dict set parameters comparator_offset [dict get $comparator comparator_offset]
+    dict set parameters comparator_noise [dict get $comparator comparator_noise]
+    dict set parameters noise_seed [expr {$seed + 1}]
+    set path [file join $dir model.params]
+    bench::write_parameters $path $parameters
+    return [bench::model $dir $path]
+}
+
 # DNL of the fifteen major carries from a list of levels by code
 proc bench::carry_dnl {levels} {
     set lsb [dac::lsb [dict get $levels 0] [dict get $levels 1023]]

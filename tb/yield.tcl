@@ -148,14 +148,9 @@ set top_carry [lindex $main_levels 5]
 dict set parameters lsb_level $trim_level
 dict set parameters lsb_slope [expr {($section_carry / $section - 1) / ($top_carry - $trim_level)}]
 dict set parameters dummy_current [get dummy]
-dict set parameters comparator_offset [dict get $comparator comparator_offset]
-dict set parameters comparator_noise [dict get $comparator comparator_noise]
-dict set parameters noise_seed [expr {$seed + 1}]
 
-# Model trim and carries
-set parameter_file [file join $dir model.params]
-bench::write_parameters $parameter_file $parameters
-if {[catch {set model [bench::model $dir $parameter_file]} message]} {
+# Model trim
+if {[catch {set model [bench::trim $dir $parameters $comparator $seed]} message]} {
     puts stderr "yield: $message"
     exit 1
 }
