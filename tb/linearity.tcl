@@ -4,7 +4,7 @@ set root [pwd]
 source [file join $root tb model_bench.tcl]
 source [file join $root meas spectrum.tcl]
 set dir $env(SIGNOFF_DIR)
-set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : 0}]
+set seed [bench::seed]
 set test_current 50e-6
 
 # Gate lines: every segment and LSB cell in dump, replica off

@@ -5,6 +5,18 @@ namespace eval bench {}
 set bench::root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $bench::root meas dac.tcl]
 
+# Mismatch seed of this run, 0 where the run has none
+proc bench::seed {} {
+    global env
+    if {![info exists env(SIGNOFF_SEED)] || $env(SIGNOFF_SEED) eq ""} {
+        return 0
+    }
+    if {![string is integer -strict $env(SIGNOFF_SEED)]} {
+        error "SIGNOFF_SEED is not an integer: '$env(SIGNOFF_SEED)'"
+    }
+    return $env(SIGNOFF_SEED)
+}
+
 # Write a deck and its init file, run ngspice, return the log
 proc bench::ngspice {dir name lines} {
     set deck [file join $dir $name.spice]

@@ -3,7 +3,7 @@
 set root [pwd]
 source [file join $root tb model_bench.tcl]
 set dir $env(SIGNOFF_DIR)
-set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : 0}]
+set seed [bench::seed]
 set start [clock milliseconds]
 set test_current 50e-6
 set unit 25e-6

@@ -77,4 +77,18 @@ test readings-no-file {a missing log fails} -body {
     bench::readings [file join [temporaryDirectory] no_such.log]
 } -returnCodes error -match glob -result {*}
 
+# Seed of the run
+test seed-set {a run with mismatch gives its seed} -body {
+    set ::env(SIGNOFF_SEED) 17
+    bench::seed
+} -result 17
+test seed-empty {a run without mismatch has seed 0} -body {
+    set ::env(SIGNOFF_SEED) ""
+    bench::seed
+} -result 0
+test seed-garbled {a seed that is not an integer fails} -body {
+    set ::env(SIGNOFF_SEED) 1x
+    bench::seed
+} -returnCodes error -match glob -result {*not an integer*}
+
 cleanupTests

@@ -83,11 +83,12 @@ make test
 `make` builds the xschem netlists, the d_cosim library of the trim logic and the drawn core (Magic), then runs
 the whole circuit at typical through `signoff sim` and prints its figures (the trimmed code of segment 8, the trim
 error and the 511 to 512 DNL). It takes about 12 minutes. `make test` runs the unit tests of the measurement code
-(`tests: N passed, 0 failed`), the logic tests under Verilator and Icarus, `signoff run` on every configuration in
-signoff/ (the last line of each is its verdict) and prints the open items of signoff/pending. It takes about 26
-minutes on eight cores. `bash .ci/run` installs the Debian packages that the project uses (make, tcl), checks that
-the tools are there and runs `make test` with an empty home folder. `make crossings` runs the shortest bench of
-each block at the crossings of the specification's ranges (doc/crossings.rst); it is not part of CI.
+(`tests: N passed, 0 failed`), the logic bench around the model and the reset test of the synthesised logic in
+Icarus, `signoff run` on every configuration in signoff/ (the last line of each is its verdict), draws the
+datasheet's curves from that run into build/plots, and prints the open items of signoff/pending. `bash .ci/run`
+installs the Debian packages that the project uses (make, tcl, gnuplot-nox), checks that the tools are there and
+runs `make test` with an empty home folder. `make crossings` runs the shortest bench of each block at the
+crossings of the specification's ranges (doc/crossings.rst); it is not part of CI.
 
 ### CPU time
 
@@ -113,9 +114,13 @@ about 3 CPU minutes.
 ## Tools
 
 The project needs ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys with
-read_slang, tclsh, and `signoff`, the project's sign-off command. `signoff run signoff/liltrim.toml` judges every row of the
-specification over the corners. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
-everything that failed is on the pending list in signoff/pending, which `make test` prints.
+read_slang, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, tclsh, gnuplot, and `signoff`, the project's
+sign-off command. `signoff run signoff/liltrim.toml` judges every row of the specification over the corners. Only a
+run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending
+list in signoff/pending, which `make test` prints.
+
+The real-number model runs in Icarus. Verilator builds it, but its $sscanf reads nothing from the packed line
+buffer that the model reads its parameter file into, so Verilator only lints the logic and runs it in d_cosim.
 
 ngspice's Verilator wrapper carries no port wider than 32 bits, so the d_cosim wrapper of the trim logic has four
 input and four output vectors (an 8-bit control or status vector and three 30-bit code vectors) instead of one of
@@ -129,11 +134,13 @@ each. The `cosim` target checks the port order that the wrapper generates.
 | spice/ | the core (the drawn block, and the reference for LVS) and the analog top, hand-written SPICE |
 | layout/ | the Magic script that draws the core and the script that renders its picture |
 | rtl/ | the trim logic and its d_cosim wrapper |
-| tb/ | ngspice benches, fixtures, their post scripts and the configuration of the crossings |
-| meas/ | measurement code (LSB, DNL, settling, comparator offset) |
+| model/ | the real-number model of the macro around the trim logic |
+| flow/ | the OpenROAD flow script, settings and constraints of the trim logic |
+| tb/ | ngspice benches, the linearity and yield command benches, the model driver, fixtures, post scripts and the configuration of the crossings |
+| meas/ | measurement code (LSB, DNL, settling, comparator offset, spectrum and SFDR) |
 | tests/ | unit tests, logic tests, test cases and planted faults |
 | signoff/ | the sign-off configurations (the macro, and the drawn core alone), the locked limits and the pending list |
-| doc/ | datasheet, design review, crossings and design notes |
+| doc/ | datasheet, design review, crossings, design notes and the script that draws the datasheet's curves |
 
 Two decks are kept for design work and are not sign-off benches: tb/digital_check.spice checks the decoder and a
 driver (`signoff sim` with a configuration that lists it), and tb/logic_cosim.spice runs the trim logic in d_cosim
