@@ -56,3 +56,27 @@ Two rows miss at a crossing and are listed in signoff/pending with their figures
 reaches 0.0248 mV at ff, 1.62 V, 105 C with the passives high, where the comparator alternates over a band near
 the crossing (see the comparator memory note). The full-scale rise takes 70.4 ns at the same crossing; it also
 misses at slow and is pending after three attempts.
+
+Model, yield and readout benches
+--------------------------------
+
+The linearity, yield and readout benches were run once at the same crossings without mismatch
+(``signoff sim tb/crossings.toml linearity yield --samples 0`` and the same for readout, outside CI), with the
+model's trim codes applied to the extracted core:
+
+======================= =========== ============ ============ ============ ============ =========
+row                     limit       slow cold    fast hot     slow         fast         status
+                                    high supply  low supply   res low      res high
+======================= =========== ============ ============ ============ ============ =========
+carry_dnl (LSB)         <= 0.5      0.246        0.131        0.204        0.149        met
+model_agreement (LSB)   <= 0.15     0.025        0.028        0.028        0.027        met
+untrimmed_dnl (LSB)     reported    0.264        0.370        0.310        0.384        reported
+sfdr (dB)               >= 66       76.7         70.9         67.6         69.1         met
+worst carry DNL of one  <= 0.5      0.230        0.167        0.186        0.143        met
+yield sample (LSB)
+serial_readout (bits)   0           0            0            0            0            met
+======================= =========== ============ ============ ============ ============ =========
+
+Every row of these benches holds at the four crossings. The yield bench ran one sample at each crossing's own
+temperature. The comparator's noise estimate, with the 1 kOhm ladder resistance at its inputs, reads 44.7 to
+54.0 uV there, and the model takes it as the noise of every decision.

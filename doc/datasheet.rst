@@ -110,6 +110,227 @@ runs the synthesised netlist from power-up:
      - The state is unknown until test_mode has been low for three clk cycles, after which every output is
        known and a trim runs normally.
 
+Performance
+-----------
+
+Every figure below comes from the CI run of commit 7ae892e (``bash .ci/run`` on a clean clone, 39 minutes on eight
+cores). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 105 C,
+passives low), and a row that names two temperatures runs at both. "Extracted" means the drawn core extracted by
+Magic (capacitance only) with every other block as its schematic; "model" means the real-number model with its
+parameters from that run's transistor benches. Where a row runs with mismatch, the range over its samples is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 14 14 14 16 12
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+     - Status
+   * - carry_dnl, trimmed major-carry \|DNL\| (3 seeds)
+     - 0.5 LSB
+     - 0.128 to 0.239
+     - 0.171 to 0.261
+     - 0.229 to 0.293
+     - extracted, model codes
+     - met
+   * - model_agreement (3 seeds)
+     - 0.15 LSB
+     - 0.024 to 0.039
+     - 0.029 to 0.034
+     - 0.025 to 0.031
+     - model against extracted
+     - met
+   * - untrimmed_dnl (3 seeds)
+     - reported
+     - 0.231 to 0.474
+     - 0.492 to 0.817
+     - 0.220 to 0.720
+     - extracted
+     - reported
+   * - sfdr, 605.5 kHz (3 seeds)
+     - 66 dB, stretch
+     - 73.3 to 76.7
+     - 70.3 to 76.5
+     - 68.9 to 72.4
+     - model, static transfer
+     - met
+   * - segment_trim
+     - 0.3 LSB
+     - 0.053
+     - 0.069
+     - 0.002
+     - whole circuit, extracted
+     - met
+   * - function_typical (3 seeds)
+     - 0.5 LSB
+     - 0.081 to 0.213
+     -
+     -
+     - whole circuit, extracted
+     - met
+   * - function
+     - 0.5 LSB
+     - 0.053
+     - 0.069
+     - 0.002
+     - whole circuit, extracted
+     - met
+   * - comparator_offset, sigma of 20 seeds
+     - 1.2 mV
+     -
+     - 0.667 mV
+     -
+     - schematic
+     - met
+   * - trim_yield, 200 samples at -40 C and at 105 C
+     - 0.95
+     -
+     - 1.00 and 1.00
+     -
+     - model, leaf schematics
+     - met
+   * - settling, 511 to 512
+     - 40 ns
+     - 3.3
+     - 4.5
+     - 3.5
+     - extracted
+     - met
+   * - top_segment_current, -40 C and 105 C
+     - 0.15 LSB
+     -
+     - 0.016 and 0.037
+     -
+     - leaf schematics
+     - met
+   * - power
+     - 4.5 mW
+     - 3.80 mW
+     -
+     -
+     - analog top, extracted core
+     - met
+   * - logic_bench, failed cases
+     - 0
+     - 0
+     -
+     -
+     - RTL around the model
+     - met
+   * - logic_reset, unknown outputs
+     - 0
+     - 0
+     -
+     -
+     - synthesised netlist, Icarus
+     - met
+   * - flow_route, flow_setup, flow_hold, flow_derate
+     - 0, 0 ns, 0 ns, 5%
+     - 0, 13.608 ns, 0.142 ns, 5%
+     -
+     -
+     - routed logic, slow and fast timing
+     - met
+   * - full_rise_settling, 0 to 1023
+     - 40 ns
+     - 30.9
+     - 58.4
+     - 26.9
+     - extracted
+     - missed at slow
+   * - full_fall_settling, 1023 to 0
+     - 40 ns
+     - 20.3
+     - 23.4
+     - 18.0
+     - extracted
+     - met
+   * - comparator_memory
+     - 0.02 mV
+     - 0.0045
+     - 0.0110
+     - 0.0143
+     - schematic
+     - met
+   * - preamp_gain
+     - 12
+     - 17.3
+     - 21.7
+     - 14.3
+     - schematic
+     - met
+   * - preamp_tau
+     - 7 ns
+     - 4.74
+     - 5.81
+     - 3.90
+     - schematic
+     - met
+   * - comparator_noise, estimate from .noise
+     - 50 uV
+     - 37.7
+     - 28.8
+     - 48.8
+     - schematic
+     - met
+   * - corr_step_min, corr_step_max
+     - 0.8 to 1.2 steps
+     - 0.9998 to 1.0004
+     - 0.9996 to 1.0001
+     - 0.9998 to 1.0004
+     - schematic
+     - met
+   * - serial_readout, wrong bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - logic in d_cosim, comparator schematic
+     - met
+
+The power row holds the analog macro. The trim logic adds 0.29 mW at typical, read from the routed design
+with every input toggling 0.1 times a clock cycle (OpenROAD's report_power), so the macro with its logic takes
+about 4.09 mW. In normal mode the logic is held in reset and takes less.
+
+The full-scale rise misses 40 ns at slow. After three attempts on the bias (doc/notes/vc_kick.rst) about 0.85 LSB
+still decays over 20 to 40 ns after the edge; the next step is a segment cascode of more gain, which changes the
+drawn core. The 511 to 512 step, which the specification holds to 40 ns, settles in 4.5 ns at slow.
+
+Curves
+------
+
+Each curve is drawn by doc/plot_figures.tcl (``make plots``) from the run folders of the CI run of commit 7ae892e.
+
+.. image:: images/carry_dnl.png
+
+Trimmed and untrimmed major-carry DNL at each corner, first seed, extracted core with the model's trim codes.
+
+.. image:: images/yield_histogram.png
+
+Worst trimmed carry \|DNL\| of each of the 400 model samples of trim_yield (doc/notes/die_yield.rst).
+
+.. image:: images/comparator_ramp.png
+
+Comparator decisions on the slow ramps up and down at tt without mismatch, schematic.
+
+.. image:: images/step_carry.png
+
+The 511 to 512 step at each corner through the clocked path into 2 pF, extracted core.
+
+.. image:: images/step_full.png
+
+The 0 to 1023 step against the level reached after an 8 us hold, extracted core. The slow curve is the
+full_rise_settling miss.
+
+.. image:: images/spectrum.png
+
+Spectrum of the trimmed model's static transfer for a full-scale 605.5 kHz sine, 31 cycles in 1024 samples at
+20 MS/s, tt first seed.
+
 Model
 -----
 
@@ -160,6 +381,6 @@ ladders) is drawn by layout/liltrim_core.tcl and measures 717 by 207 um. The LSB
 rows of segment units above and two below, and every segment's units are spread about the array's centre so
 that a linear gradient cancels in each segment. The main and replica ladder resistors alternate in one row below
 the switches, with the replica's 2 pF MIM capacitor and the single vss return at its right end. The picture is
-made from the built GDS by layout/plot_core.py (`make layout-image`).
+made from the built GDS by layout/plot_core.py (``make layout-image``).
 
 .. image:: images/liltrim_core.png

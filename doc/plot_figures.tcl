@@ -114,29 +114,34 @@ set arrow from 0.5, graph 0 to 0.5, graph 1 nohead dashtype 2
 plot [join $histogram {, }]"
 
 # Comparator ramps at tt
+# The records hold the input at each strobe in mV, taken at its settled value.
 set ramps {}
-foreach direction {up down} {
+set shift 0.0
+foreach direction {up down} point {7 6} {
     set rows {}
     foreach line [lrange [lines [file join $spec comparator tt comparator_$direction.txt]] 1 end] {
         if {[llength $line] >= 2} {
-            lappend rows "[expr {1e3 * [lindex $line 0]}] [lindex $line 1]"
+            lappend rows "[expr {1e3 * [lindex $line 0]}] [expr {[lindex $line 1] + $shift}]"
         }
     }
     if {[llength $rows] < 10} {
         fail "comparator $direction ramp has [llength $rows] strobes"
     }
-    lappend ramps "'[write_data comparator_$direction.txt $rows]' using 1:2 with steps title 'ramp $direction'"
+    lappend ramps "'[write_data comparator_$direction.txt $rows]' using 1:2 with points pt $point title 'ramp $direction'"
+    set shift -0.05
 }
-gnuplot comparator_ramp "set title 'Comparator decisions on slow ramps at tt, schematic ($run)'
-set xlabel 'input difference at the strobe (mV)'
-set ylabel 'decision'
-set yrange \[-0.1:1.1\]
+gnuplot comparator_ramp "set title 'Comparator decisions on slow ramps at tt, no mismatch, schematic ($run)'
+set xlabel 'input difference at the strobe (uV)'
+set ylabel 'decision (ramp down drawn 0.05 lower)'
+set yrange \[-0.2:1.2\]
+set xrange \[-60:60\]
 plot [join $ramps {, }]"
 
 # Steps at each corner, from the clock edge
 set carry_plots {}
 set full_plots {}
 foreach corner {tt slow fast} {
+    unset -nocomplain zero full settled
     set edge ""
     set full_edge ""
     foreach line [lines [file join $spec step $corner run.log]] {
@@ -144,8 +149,9 @@ foreach corner {tt slow fast} {
         regexp {^hold_edge\s*=\s*(\S+)} $line -> full_edge
         regexp {^vout_zero\s*=\s*(\S+)} $line -> zero
         regexp {^vout_full\s*=\s*(\S+)} $line -> full
+        regexp {^vout_settled\s*=\s*(\S+)} $line -> settled
     }
-    if {$edge eq "" || $full_edge eq "" || ![info exists zero] || ![info exists full]} {
+    if {$edge eq "" || $full_edge eq "" || ![info exists zero] || ![info exists full] || ![info exists settled]} {
         fail "step levels or edges missing in the $corner step log"
     }
     set lsb [expr {($full - $zero) / 1023.0}]
@@ -164,8 +170,8 @@ foreach corner {tt slow fast} {
         if {[llength $line] != 2} continue
         lassign $line time value
         set since [expr {($time - $full_edge) * 1e9}]
-        if {$since >= -5 && $since <= 60} {
-            lappend full_rows "$since [expr {($value - $zero) / $lsb}]"
+        if {$since >= 0 && $since <= 80} {
+            lappend full_rows "$since [expr {($value - $settled) / $lsb}]"
         }
     }
     if {[llength $carry_rows] < 10 || [llength $full_rows] < 10} {
@@ -179,11 +185,12 @@ set xlabel 'time from the update clock edge (ns)'
 set ylabel 'output (LSB of the corner)'
 set yrange \[510:513\]
 plot [join $carry_plots {, }]"
-gnuplot step_full "set title '0 to 1023 step into 2 pF, core extracted ($run)'
+gnuplot step_full "set title '0 to 1023 step into 2 pF, core extracted, against the level after 8 us ($run)'
 set xlabel 'time from the update clock edge (ns)'
-set ylabel 'output (LSB of the corner)'
-set yrange \[0:1060\]
-plot [join $full_plots {, }]"
+set ylabel 'output - settled level (LSB of the corner)'
+set yrange \[-4:2\]
+set arrow from 40, graph 0 to 40, graph 1 nohead dashtype 2
+plot [join $full_plots {, }], 0.5 with lines dashtype 3 lc 'black' title '0.5 LSB', -0.5 with lines dashtype 3 lc 'black' notitle"
 
 # Spectrum of the trimmed model at tt
 set rows {}
