@@ -653,6 +653,24 @@ module liltrim_trim_tb;
     report("start_with_mode_rise", errors, detail);
   endtask
 
+  // Check that the logic stays quiet after a readout and that the readout matches the codes
+  task automatic check_quiet_readout(input logic [BITS-1:0] stream, inout int errors);
+    int late;
+    late = 0;
+    repeat (QUIET_CYCLES) begin
+      @(negedge clk);
+      if (dut.trim !== 1'b0 || trim_sdo !== 1'b0) late++;
+    end
+    if (late != 0) begin
+      $display("  trim or trim_sdo high in %0d cycles after the readout", late);
+      errors++;
+    end
+    if (written_back(stream) !== corr) begin
+      $display("  readout differs from the stored codes");
+      errors++;
+    end
+  endtask
+
   // Raise trim_start again during a search
   // The sequencer takes an edge only when idle: the trim goes on unchanged, and the
   // edge is not kept for later.
@@ -662,7 +680,6 @@ module liltrim_trim_tb;
     int high;
     int wrong_segment;
     int delay;
-    int late;
     string detail;
     logic [BITS-1:0] stream;
     use_params("minus");
@@ -697,19 +714,7 @@ module liltrim_trim_tb;
       @(negedge clk);
       stream[i] = trim_sdo;
     end
-    late = 0;
-    repeat (QUIET_CYCLES) begin
-      @(negedge clk);
-      if (dut.trim !== 1'b0 || trim_sdo !== 1'b0) late++;
-    end
-    if (late != 0) begin
-      $display("  trim or trim_sdo high in %0d cycles after the readout", late);
-      errors++;
-    end
-    if (written_back(stream) !== corr) begin
-      $display("  readout differs from the stored codes");
-      errors++;
-    end
+    check_quiet_readout(stream, errors);
     check_segments(1, SEGMENTS, 1'b1, BOUND, code_errors, detail);
     report("restart_in_search", errors + code_errors, $sformatf("(edge ignored, no trim after the readout) %s", detail));
     trim_start = 1'b0;
@@ -720,7 +725,6 @@ module liltrim_trim_tb;
   task automatic case_restart_in_readout();
     int errors;
     int delay;
-    int late;
     int started;
     int cycles;
     logic [BITS-1:0] stream;
@@ -743,19 +747,7 @@ module liltrim_trim_tb;
       end
       stream[i] = trim_sdo;
     end
-    late = 0;
-    repeat (QUIET_CYCLES) begin
-      @(negedge clk);
-      if (dut.trim !== 1'b0 || trim_sdo !== 1'b0) late++;
-    end
-    if (late != 0) begin
-      $display("  trim or trim_sdo high in %0d cycles after the readout", late);
-      errors++;
-    end
-    if (written_back(stream) !== corr) begin
-      $display("  readout differs from the stored codes");
-      errors++;
-    end
+    check_quiet_readout(stream, errors);
 
     // A fresh edge once idle starts a trim
     trim_start = 1'b0;
