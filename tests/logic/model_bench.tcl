@@ -1,27 +1,8 @@
 # Trim logic bench around the model
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
-if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set work [file normalize $env(SIGNOFF_DIR)]
-} else {
-    set work [file join $root build logic]
-}
-file mkdir $work
-
-proc fail {message} {
-    puts "logic: $message"
-    exit 1
-}
-
-proc tail {path lines} {
-    if {![file exists $path]} {
-        return ""
-    }
-    set handle [open $path r]
-    set text [split [string trimright [read $handle]] \n]
-    close $handle
-    return [join [lrange $text end-[expr {$lines - 1}] end] \n]
-}
+set tag logic
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+set work [work_folder logic]
 
 # Find the tools and the sources
 foreach tool {iverilog vvp} {

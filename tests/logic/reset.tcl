@@ -1,27 +1,8 @@
 # Reset test of the synthesised trim logic
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
-if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set work [file normalize $env(SIGNOFF_DIR)]
-} else {
-    set work [file join $root build reset]
-}
-file mkdir $work
-
-proc fail {message} {
-    puts "reset: $message"
-    exit 1
-}
-
-proc tail {path lines} {
-    if {![file exists $path]} {
-        return ""
-    }
-    set handle [open $path r]
-    set text [split [string trimright [read $handle]] \n]
-    close $handle
-    return [join [lrange $text end-[expr {$lines - 1}] end] \n]
-}
+set tag reset
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+set work [work_folder reset]
 
 # Find the tools and the kit's cell views
 foreach tool {yosys iverilog vvp} {
