@@ -35,12 +35,12 @@ xdrv12 t12 clkb go12 gd12 vdd vss liltrim_driver
 xdrv13 t13 clkb go13 gd13 vdd vss liltrim_driver
 xdrv14 t14 clkb go14 gd14 vdd vss liltrim_driver
 xdrv15 t15 clkb go15 gd15 vdd vss liltrim_driver
-xdrvl0 b0 clkb gm0 ga0 vdd vss liltrim_driver
-xdrvl1 b1 clkb gm1 ga1 vdd vss liltrim_driver
-xdrvl2 b2 clkb gm2 ga2 vdd vss liltrim_driver
-xdrvl3 b3 clkb gm3 ga3 vdd vss liltrim_driver
-xdrvl4 b4 clkb gm4 ga4 vdd vss liltrim_driver
-xdrvl5 b5 clkb gm5 ga5 vdd vss liltrim_driver
+xdrvl0 b0 clkb gm0 ga0 vdd vss liltrim_driver_lsb
+xdrvl1 b1 clkb gm1 ga1 vdd vss liltrim_driver_lsb
+xdrvl2 b2 clkb gm2 ga2 vdd vss liltrim_driver_lsb
+xdrvl3 b3 clkb gm3 ga3 vdd vss liltrim_driver_lsb
+xdrvl4 b4 clkb gm4 ga4 vdd vss liltrim_driver_lsb
+xdrvl5 b5 clkb gm5 ga5 vdd vss liltrim_driver_lsb
 
 * array and ladders
 xcore vout vref go1 gd1 go2 gd2 go3 gd3 go4 gd4 go5 gd5 go6 gd6 go7 gd7 go8 gd8 go9 gd9 go10 gd10 go11 gd11 go12 gd12 go13 gd13 go14 gd14 go15 gd15

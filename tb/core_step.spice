@@ -1,6 +1,7 @@
 Liltrim extracted core: 511 to 512 step from the switch drivers into 2 pF
 .option num_threads=1
 .include $ROOT/build/xschem/liltrim_driver.spice
+.include $ROOT/build/xschem/liltrim_driver_lsb.spice
 .include $ROOT/build/xschem/liltrim_bias.spice
 .include $ROOT/build/xschem/liltrim_corr.spice
 
@@ -60,12 +61,12 @@ xdrv12 t12 clkb go12 gd12 supply 0 liltrim_driver
 xdrv13 t13 clkb go13 gd13 supply 0 liltrim_driver
 xdrv14 t14 clkb go14 gd14 supply 0 liltrim_driver
 xdrv15 t15 clkb go15 gd15 supply 0 liltrim_driver
-xdrvl0 b0 clkb gm0 ga0 supply 0 liltrim_driver
-xdrvl1 b1 clkb gm1 ga1 supply 0 liltrim_driver
-xdrvl2 b2 clkb gm2 ga2 supply 0 liltrim_driver
-xdrvl3 b3 clkb gm3 ga3 supply 0 liltrim_driver
-xdrvl4 b4 clkb gm4 ga4 supply 0 liltrim_driver
-xdrvl5 b5 clkb gm5 ga5 supply 0 liltrim_driver
+xdrvl0 b0 clkb gm0 ga0 supply 0 liltrim_driver_lsb
+xdrvl1 b1 clkb gm1 ga1 supply 0 liltrim_driver_lsb
+xdrvl2 b2 clkb gm2 ga2 supply 0 liltrim_driver_lsb
+xdrvl3 b3 clkb gm3 ga3 supply 0 liltrim_driver_lsb
+xdrvl4 b4 clkb gm4 ga4 supply 0 liltrim_driver_lsb
+xdrvl5 b5 clkb gm5 ga5 supply 0 liltrim_driver_lsb
 
 * gate wires between the drivers and the core, estimates as in the analog top
 cw_go1 go1 0 15f
