@@ -30,9 +30,9 @@ row                     limit       slow cold    fast hot     slow         fast 
                                     high supply  low supply   res low      res high
 ======================= =========== ============ ============ ============ ============ =========
 preamp_gain             >= 12       17.48        16.82        16.94        17.75        met
-preamp_tau (ns)         <= 7        3.71         5.98         3.85         5.95         met
-comparator_noise (uV)   <= 50       33.5         41.2         35.3         39.8         met
-comparator_memory (mV)  <= 0.02     0.0032       0.0248       0.0020       0.0088       missed
+preamp_tau (ns)         <= 7        3.73         6.00         3.87         5.87         met
+comparator_noise (uV)   <= 50       33.4         41.1         35.2         39.7         met
+comparator_memory (mV)  <= 0.02     0.0032       0.0054       0.0020       0.0089       met
 top_segment_current     <= 0.15     0.016        0.087        0.014        0.117        met
 (LSB, worst of two
 temperatures)
@@ -52,10 +52,10 @@ at this crossing it reads 2.9 ns for the 511 to 512 step, 16.9 ns for the rise a
 (doc/notes/step_convergence.rst). The other step figures in the table moved by 0.5 ns at most between the two
 settings at the sign-off corners.
 
-Two rows miss at a crossing and are listed in signoff/pending with their figures. The comparator's memory
-reaches 0.0248 mV at ff, 1.62 V, 105 C with the passives high, where the comparator alternates over a band near
-the crossing (see the comparator memory note). The full-scale rise takes 70.4 ns at the same crossing; it also
-misses at slow and is pending after three attempts.
+One row misses at a crossing and is listed in signoff/pending with its figures: the full-scale rise takes 70.4 ns
+at ff, 1.62 V, 105 C with the passives high; it also misses at slow and is pending after three attempts. The
+comparator's memory read 0.0248 mV at that crossing until the latch's equalizer became an lvt device; the
+table gives the comparator and preamplifier rows as run again with it (doc/notes/comparator_memory.rst).
 
 Model, yield and readout benches
 --------------------------------

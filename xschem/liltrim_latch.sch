@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} -180 -470 0 0 {name=l15 sig_type=std_logic lab=drain_p}
 C {devices/lab_pin.sym} -220 -500 0 0 {name=l16 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -180 -530 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -180 -500 0 0 {name=l18 sig_type=std_logic lab=tail}
-T {lvt for drive at 0.5 to 0.75 V input common mode; 12 um2, since the 2 um2 pair gave 7 mV sigma} -160 -545 0 0 0.2 0.2 {}
+T {lvt for drive at 0.58 to 0.86 V input common mode; 12 um2, since the 2 um2 pair gave 7 mV sigma} -160 -545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 0 {name=M3 L=1 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -470 0 0 {name=l19 sig_type=std_logic lab=drain_n}
 C {devices/lab_pin.sym} 180 -500 0 0 {name=l20 sig_type=std_logic lab=inn}
@@ -92,9 +92,10 @@ C {devices/lab_pin.sym} 540 180 0 0 {name=l65 sig_type=std_logic lab=set_n}
 C {devices/lab_pin.sym} 540 220 0 0 {name=l66 sig_type=std_logic lab=reset_n}
 C {devices/lab_pin.sym} 660 200 0 0 {name=l67 sig_type=std_logic lab=equalize}
 T {high once either side has resolved, low in reset} 640 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M12 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=M12 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 370 0 0 {name=l68 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l69 sig_type=std_logic lab=equalize}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l70 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l71 sig_type=std_logic lab=vss}
 T {shorts the preamplifier outputs from the decision to the end of the strobe, so the next trial starts with no trace of this one; one finger keeps both junctions equal} 640 355 0 0 0.2 0.2 {}
+T {lvt, 8 um: at 1.62 V the outputs sit up to 0.86 V, where the standard 4 um device was at threshold and the preamplifier kept a gain of 3 to 8 while shorted} 640 445 0 0 0.2 0.2 {}

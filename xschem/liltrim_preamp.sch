@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} -280 -430 0 0 {name=l17 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -320 -400 0 0 {name=l18 sig_type=std_logic lab=swap_n}
 C {devices/lab_pin.sym} -280 -370 0 0 {name=l19 sig_type=std_logic lab=gate_a}
 C {devices/lab_pin.sym} -280 -400 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {about 300 Ohm, small against the 1 kOhm source} -260 -445 0 0 0.2 0.2 {}
+T {300 to 430 Ohm, small against the 1 kOhm source} -260 -445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -250 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -280 0 0 {name=l21 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} -320 -250 0 0 {name=l22 sig_type=std_logic lab=swap_n}

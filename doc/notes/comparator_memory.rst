@@ -54,21 +54,41 @@ At fast the last decision pushes the next one the other way: near the crossing a
 0.025 mV, and after a large input the crossing moves 0.014 mV towards the large input. The cause is not yet
 known.
 
+Equalizer at low supply
+-----------------------
+
+At ff, 1.62 V, 105 C with the passives high the memory read 0.0248 mV. The preamplifier outputs sit at 0.86 V
+there (0.77 V at slow), and M12, then a standard 4/0.15 um NMOS with its gate at 1.62 V, ran at threshold: 5.2
+kOhm, and 13 kOhm at slow. While it was meant to short the outputs, the preamplifier kept a gain of 3.2 (8.0 at
+slow), so the pair's Miller capacitance stayed on the inputs and the outputs were released with millivolts of
+residue. After a 62 mV trial the input still held 0.52 mV when the equalizer let go, and the gates 0.61 mV. With
+its 6 ns time constant the preamplifier carried that tail into the next strobe as 0.35 mV at its output, 0.021 mV
+at the input. The input itself had settled to within 0.3 uV of its calibrated value, so the bench read it right.
+
+M12 is now an lvt NMOS of 8/0.15 um, still one finger. The gain left during equalization is at most 0.76 over the
+corners and crossings, and the memory fell to 0.0054 mV at that crossing and 0.0042 mV at slow, and to 0.004 to
+0.0094 mV over the 20 mismatch samples at slow. Gain, time constant and noise moved by less than 0.5%. The runs
+were rechecked at reltol 1e-6 with a 0.25 ns maximum step at the crossing, slow and fast: all 200 decisions of
+each run were the same. An lvt NMOS of 4 um left 0.0102 mV, and an lvt transmission gate read the same as the
+8 um device. The alternation at fast (a band of 0.0123 mV, 0.0133 mV after a high input) is unchanged, because the
+equalizer already shorts well there; its cause lies elsewhere.
+
 Results
 -------
 
-Schematic, `signoff sim signoff/liltrim.toml comparator --corner tt,slow,fast --samples 0`, no mismatch:
+Schematic, ``signoff sim signoff/liltrim.toml comparator --corner tt,slow,fast --samples 0``, no mismatch, with
+the lvt equalizer:
 
-+--------+-------------+--------------+---------------+----------------+-----------------+
-| corner | memory (mV) | hysteresis   | band (mV)     | after low (mV) | after high (mV) |
-+========+=============+==============+===============+================+=================+
-| tt     | 0.0045      | -0.0011      | 0.0045        | -0.0038        | -0.0024         |
-+--------+-------------+--------------+---------------+----------------+-----------------+
-| slow   | 0.0110      | -0.0014      | 0             | 0.0095         | 0.0110          |
-+--------+-------------+--------------+---------------+----------------+-----------------+
-| fast   | 0.0143      | -0.0010      | 0.0122        | -0.0143        | -0.0133         |
-+--------+-------------+--------------+---------------+----------------+-----------------+
++--------+-------------+-----------------------+
+| corner | memory (mV) | memory before (mV)    |
++========+=============+=======================+
+| tt     | 0.0038      | 0.0045                |
++--------+-------------+-----------------------+
+| slow   | 0.0042      | 0.0110                |
++--------+-------------+-----------------------+
+| fast   | 0.0133      | 0.0143                |
++--------+-------------+-----------------------+
 
-Over the 20 mismatch samples at slow the memory ranged from 0.008 to 0.021 mV with the default seed, so one
-sample missed 0.02 mV, and from 0.008 to 0.018 mV with `--seed 2`. The row is held at each corner without
-mismatch.
+With the standard equalizer the memory over the 20 mismatch samples at slow ranged from 0.008 to 0.021 mV with the
+default seed, so one sample missed 0.02 mV, and from 0.008 to 0.018 mV with ``--seed 2``. The row is held at each
+corner without mismatch.
