@@ -208,3 +208,20 @@ trim at slow. The table keeps each failing case, its severity, the fix taken and
        resistance, so an inner resistor error shows in the LSB current, and derives the replica's transfers
        from the same cells' readings on it. The model then reproduces every reading it was given.
      - model_agreement at every corner and sample, 0.024 to 0.039 LSB in the CI run of commit 7ae892e
+   * - 26
+     - ff, 1.62 V, 105 C with the passives high: the preamplifier outputs sit at 0.86 V and the latch's 4 um
+       equalizer is at threshold (5.2 kOhm, 13 kOhm at slow), so the preamplifier keeps a gain of 3 to 8 while
+       shorted and carries 0.021 mV of a large trial into the next strobe. comparator_memory reads 0.0248 mV.
+     - costs margin
+     - The equalizer is an lvt NMOS of 8/0.15 um: 0.0054 mV at that crossing, 0.0042 mV at slow.
+     - comparator_memory at every corner; crossings run outside CI (doc/crossings.rst);
+       doc/notes/comparator_memory.rst
+   * - 27
+     - A switch's gate charge is lighter than its area suggests, because its source follows the gate: with wire an
+       LSB switch gate is about 18 fF and a segment switch gate about 30 fF, not the 50 fF of the check deck. Into
+       18 fF the driver's make-before-break overlap was 63 ps at fast, and into 30 fF 80 ps, under the 100 ps aim.
+     - minor
+     - The LSB cells have their own driver, sized for 18 fF (116 to 258 ps). The segment drivers are on the
+       pending list.
+     - driver check deck with biased cells as loads, run outside CI; doc/notes/driver_overlap.rst
+
