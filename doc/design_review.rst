@@ -221,7 +221,8 @@ trim at slow. The table keeps each failing case, its severity, the fix taken and
        LSB switch gate is about 18 fF and a segment switch gate about 30 fF, not the 50 fF of the check deck. Into
        18 fF the driver's make-before-break overlap was 63 ps at fast, and into 30 fF 80 ps, under the 100 ps aim.
      - minor
-     - The LSB cells have their own driver, sized for 18 fF (116 to 258 ps). The segment drivers are on the
-       pending list.
-     - driver check deck with biased cells as loads, run outside CI; doc/notes/driver_overlap.rst
+     - The LSB cells have their own driver, sized for 18 fF (116 to 258 ps), and the segment driver's NOR stage
+       is sized for 30 fF (114 to 249 ps).
+     - tb/digital_check.spice with a biased segment cell as the load, and a copy with an LSB cell, run outside
+       CI; doc/notes/driver_overlap.rst
 

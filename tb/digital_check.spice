@@ -67,15 +67,21 @@ xload21 b5 0 0 vdd vdd load21 sky130_fd_sc_hd__inv_1
 crep rep_n 0 250f
 cdump dump_n 0 250f
 
-* driver at 20 MHz with 50 fF loads
+* driver at 20 MHz on a segment cell in conversion
+* Each gate has 15 fF of route as in the analog top and 1.7 fF inside the drawn core.
 vclk src_clk 0 pulse(0 {vdd} 26n 150p 150p 24.85n 50n)
 rclk src_clk clk 300
 vd src_d 0 pwl(0 0 50.5n 0 50.65n {vdd} 100.5n {vdd} 100.65n 0 150.5n 0 150.65n {vdd}
 + 250.5n {vdd} 250.65n 0 300.5n 0 300.65n {vdd} 350.5n {vdd} 350.65n 0)
 rd src_d d 300
 xdriver d clk gate_on gate_off vdd 0 liltrim_driver
-con gate_on 0 50f
-coff gate_off 0 50f
+iibias ibias 0 25u
+xbias ibias vb vc vdd 0 liltrim_bias
+.nodeset v(vb)={vdd-1.2} v(vc)={vdd-0.85} v(xbias.nd)=0.6
+vseg_out seg_out 0 0.4
+xsegment seg_out 0 gate_on gate_off seg_cs vb vc vdd liltrim_segment
+cwire_on gate_on 0 16.7f
+cwire_off gate_off 0 16.7f
 
 * keep the nets that the checks read
 .save v(vdd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(trim) v(s0) v(s1) v(s2) v(s3)

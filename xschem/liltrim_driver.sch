@@ -23,9 +23,9 @@ C {devices/lab_pin.sym} 490 0 0 0 {name=l7 sig_type=std_logic lab=q_buf}
 C {sky130_stdcells/inv_4.sym} 600 0 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 560 0 0 0 {name=l8 sig_type=std_logic lab=q_buf}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l9 sig_type=std_logic lab=q_buf_n}
-T {inv_4 for sharp edges into 9 um of NOR gate} 300 60 0 0 0.2 0.2 {}
+T {inv_4 for sharp edges into 6 um of NOR gate} 300 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M1
-W=7
+W=4
 L=0.15
 nf=1
 mult=1
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l11 sig_type=std_logic lab=q_buf}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l12 sig_type=std_logic lab=stack_on}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=M2
-W=7
+W=4
 L=0.15
 nf=1
 mult=1
@@ -76,11 +76,11 @@ C {devices/lab_pin.sym} 270 510 0 0 {name=l22 sig_type=std_logic lab=gate_on}
 C {devices/lab_pin.sym} 230 540 0 0 {name=l23 sig_type=std_logic lab=gate_off}
 C {devices/lab_pin.sym} 270 570 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 270 540 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {7 um sets the 100 to 300 ps overlap (series rise into 50 fF)} 60 290 0 0 0.2 0.2 {}
+T {4 um sets the 100 to 300 ps overlap (series rise into 30 fF: 13 fF of switch, 17 fF of wire)} 60 290 0 0 0.2 0.2 {}
 T {feedback device at the output, so the stack node is precharged} 60 410 0 0 0.2 0.2 {}
 T {2 um so the falling gate leads} 310 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=M5
-W=7
+W=4
 L=0.15
 nf=1
 mult=1
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} -20 700 0 0 {name=l27 sig_type=std_logic lab=q_buf_n}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l28 sig_type=std_logic lab=stack_off}
 C {devices/lab_pin.sym} 20 700 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 820 0 0 {name=M6
-W=7
+W=4
 L=0.15
 nf=1
 mult=1
@@ -131,6 +131,6 @@ C {devices/lab_pin.sym} 270 910 0 0 {name=l38 sig_type=std_logic lab=gate_off}
 C {devices/lab_pin.sym} 230 940 0 0 {name=l39 sig_type=std_logic lab=gate_on}
 C {devices/lab_pin.sym} 270 970 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 270 940 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {7 um sets the 100 to 300 ps overlap (series rise into 50 fF)} 60 690 0 0 0.2 0.2 {}
+T {4 um sets the 100 to 300 ps overlap (series rise into 30 fF: 13 fF of switch, 17 fF of wire)} 60 690 0 0 0.2 0.2 {}
 T {feedback device at the output, so the stack node is precharged} 60 810 0 0 0.2 0.2 {}
 T {2 um so the falling gate leads} 310 930 0 0 0.2 0.2 {}

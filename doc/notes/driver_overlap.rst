@@ -19,3 +19,13 @@ tt). On a copy of the check deck with a biased LSB cell and 10.9 fF of wire on e
 at ss, 1.98 V, -40 C. The aim holds for a route of about 7 to 15 fF, which must be checked once the top is drawn.
 The step bench at tt read the same full-scale steps with the new cell, and the 511 to 512 step settled in 2.4 ns
 instead of 3.3 ns.
+
+A segment switch draws 11.3 to 13.6 fF of gate charge per swing over the corners. With 1.7 fF of core wire and
+the analog top's 15 fF route estimate, that is about 30 fF per gate, and into it the 7 um NOR PMOS of the segment
+driver gave 80 to 83 ps at fast. It is now 4 um, with the NMOS left at 2 um so that the falling gate still leads.
+tb/digital_check.spice now loads its driver with a biased segment cell and 16.7 fF of wire on each gate, and
+reads an overlap of 149 to 156 ps at tt, 235 to 249 ps at slow and 114 to 120 ps at fast, and 152 to 163 ps at
+ff, 1.62 V, 105 C and 150 to 154 ps at ss, 1.98 V, -40 C. The lighter NOR gate lets the segment driver leave the
+clock slightly earlier, 0.428 ns at tt against the LSB driver's 0.455 ns. At tt the step bench settled the 511 to
+512 step in 2.1 ns instead of 2.4 ns, with the same step DNL, and the full-scale steps in 30.4 ns rising and
+20.3 ns falling. As for the LSB drivers, the route estimate must be checked once the top is drawn.
