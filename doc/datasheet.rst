@@ -113,7 +113,7 @@ runs the synthesised netlist from power-up:
 Performance
 -----------
 
-Every figure below comes from the CI run of commit 7ae892e (``bash .ci/run`` on a clean clone, 39 minutes on eight
+Every figure below comes from the CI run of commit b0b9b91 (``bash .ci/run`` on a clean clone, 40 minutes on eight
 cores). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 105 C,
 passives low), and a row that names two temperatures runs at both. "Extracted" means the drawn core extracted by
 Magic (capacitance only) with every other block as its schematic; "model" means the real-number model with its
@@ -161,7 +161,7 @@ parameters from that run's transistor benches. Where a row runs with mismatch, t
    * - segment_trim
      - 0.3 LSB
      - 0.053
-     - 0.069
+     - 0.188
      - 0.002
      - whole circuit, extracted
      - met
@@ -175,14 +175,14 @@ parameters from that run's transistor benches. Where a row runs with mismatch, t
    * - function
      - 0.5 LSB
      - 0.053
-     - 0.069
+     - 0.188
      - 0.002
      - whole circuit, extracted
      - met
    * - comparator_offset, sigma of 20 seeds
      - 1.2 mV
      -
-     - 0.667 mV
+     - 0.668 mV
      -
      - schematic
      - met
@@ -195,9 +195,9 @@ parameters from that run's transistor benches. Where a row runs with mismatch, t
      - met
    * - settling, 511 to 512
      - 40 ns
+     - 2.1
      - 3.3
-     - 4.5
-     - 3.5
+     - 2.6
      - extracted
      - met
    * - top_segment_current, -40 C and 105 C
@@ -209,7 +209,7 @@ parameters from that run's transistor benches. Where a row runs with mismatch, t
      - met
    * - power
      - 4.5 mW
-     - 3.80 mW
+     - 3.79 mW
      -
      -
      - analog top, extracted core
@@ -237,7 +237,7 @@ parameters from that run's transistor benches. Where a row runs with mismatch, t
      - met
    * - full_rise_settling, 0 to 1023
      - 40 ns
-     - 30.9
+     - 30.4
      - 58.4
      - 26.9
      - extracted
@@ -251,9 +251,9 @@ parameters from that run's transistor benches. Where a row runs with mismatch, t
      - met
    * - comparator_memory
      - 0.02 mV
-     - 0.0045
-     - 0.0110
-     - 0.0143
+     - 0.0038
+     - 0.0042
+     - 0.0133
      - schematic
      - met
    * - preamp_gain
@@ -265,16 +265,16 @@ parameters from that run's transistor benches. Where a row runs with mismatch, t
      - met
    * - preamp_tau
      - 7 ns
-     - 4.74
-     - 5.81
-     - 3.90
+     - 4.76
+     - 5.83
+     - 3.92
      - schematic
      - met
    * - comparator_noise, estimate from .noise
      - 50 uV
-     - 37.7
+     - 37.6
      - 28.8
-     - 48.8
+     - 48.7
      - schematic
      - met
    * - corr_step_min, corr_step_max
@@ -294,16 +294,16 @@ parameters from that run's transistor benches. Where a row runs with mismatch, t
 
 The power row holds the analog macro. The trim logic adds 0.29 mW at typical, read from the routed design
 with every input toggling 0.1 times a clock cycle (OpenROAD's report_power), so the macro with its logic takes
-about 4.09 mW. In normal mode the logic is held in reset and takes less.
+about 4.08 mW. In normal mode the logic is held in reset and takes less.
 
 The full-scale rise misses 40 ns at slow. After three attempts on the bias (doc/notes/vc_kick.rst) about 0.85 LSB
 still decays over 20 to 40 ns after the edge; the next step is a segment cascode of more gain, which changes the
-drawn core. The 511 to 512 step, which the specification holds to 40 ns, settles in 4.5 ns at slow.
+drawn core. The 511 to 512 step, which the specification holds to 40 ns, settles in 3.3 ns at slow.
 
 Curves
 ------
 
-Each curve is drawn by doc/plot_figures.tcl (``make plots``) from the run folders of the CI run of commit 7ae892e.
+Each curve is drawn by doc/plot_figures.tcl (``make plots``) from the run folders of the CI run of commit b0b9b91.
 
 .. image:: images/carry_dnl.png
 

@@ -178,7 +178,7 @@ trim at slow. The table keeps each failing case, its severity, the fix taken and
      - costs margin
      - Each sample reads every leaf cell into its own bench source in one DC sweep, reads the comparator in a
        small deck of its own, and trims with the model: 7.0 to 8.9 CPU seconds a sample.
-     - yield bench, 400 samples at 8 s each in the CI run of commit 7ae892e (CPU table in the README);
+     - yield bench, 400 samples at 8 s each in the CI run of commit b0b9b91 (CPU table in the README);
        doc/notes/yield_sample.rst
    * - 23
      - carry_dnl on the model's codes is judged on nine dice, and every one must pass. At a die yield of 98% a
@@ -189,7 +189,7 @@ trim at slow. The table keeps each failing case, its severity, the fix taken and
        noise with the 1 kOhm of each ladder at its inputs. Every sample prints its worst trimmed carry |DNL|,
        so the spread of the 400 samples shows the margin to 0.5 LSB.
      - trim_yield and its worst_carry_dnl_lsb spread (at most 0.430 LSB of 400 samples) and carry_dnl (nine
-       dice, 0.128 to 0.293 LSB) in the CI run of commit 7ae892e; doc/notes/die_yield.rst
+       dice, 0.128 to 0.293 LSB) in the CI run of commit b0b9b91; doc/notes/die_yield.rst
    * - 24
      - The tester raises test_mode and gives trim_start its edge in the same clock cycle, as the procedure read.
        The start synchroniser was held at ones until the synchronised reset released, two edges later, so the
@@ -207,7 +207,7 @@ trim at slow. The table keeps each failing case, its severity, the fix taken and
      - The linearity bench takes the main ladder's inner transfers at their design ratio to its measured output
        resistance, so an inner resistor error shows in the LSB current, and derives the replica's transfers
        from the same cells' readings on it. The model then reproduces every reading it was given.
-     - model_agreement at every corner and sample, 0.024 to 0.039 LSB in the CI run of commit 7ae892e
+     - model_agreement at every corner and sample, 0.024 to 0.039 LSB in the CI run of commit b0b9b91
    * - 26
      - ff, 1.62 V, 105 C with the passives high: the preamplifier outputs sit at 0.86 V and the latch's 4 um
        equalizer is at threshold (5.2 kOhm, 13 kOhm at slow), so the preamplifier keeps a gain of 3 to 8 while

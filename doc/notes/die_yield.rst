@@ -5,10 +5,10 @@ The trim budget, a sum of bounds and sigmas, put the die yield near 99.4% with t
 target, short of the 99.5% at which nine dice of carry_dnl all pass nineteen times in twenty. The yield bench now
 measures it: each of its 400 samples (slow, 1.62 V, 200 at -40 C and 200 at 105 C) takes its mismatch from the
 leaf cells and the comparator at its seed, and its decision noise from .noise of the comparator with the ladders'
-1 kOhm at its inputs (40.1 uV at -40 C and 54.8 uV at 105 C). The model then trims all fifteen segments and
+1 kOhm at its inputs (40.0 uV at -40 C and 54.7 uV at 105 C). The model then trims all fifteen segments and
 prints the worst trimmed carry |DNL| of the sample.
 
-In the CI run of commit 7ae892e every sample passed:
+In the CI run of commit b0b9b91 every sample passed:
 
 +--------+---------+--------------+-------------+-------------+----------------------------+
 | temp   | samples | mean (LSB)   | sigma (LSB) | worst (LSB) | P(worst > 0.5 LSB), fitted |

@@ -28,8 +28,8 @@ gives the pins, the operation and the tester's procedure.
 
 ## Results
 
-Figures from the CI run of 2026-12-21 (`bash .ci/run` on a clean clone of commit 7ae892e, 39 minutes on eight
-cores, about 260 CPU minutes). The core is the extracted layout (capacitance only) in every bench that includes it,
+Figures from the CI run of 2026-12-21 (`bash .ci/run` on a clean clone of commit b0b9b91, 40 minutes on eight
+cores, about 270 CPU minutes). The core is the extracted layout (capacitance only) in every bench that includes it,
 and every other block is its schematic; the headroom and yield benches build their arrays from the leaf
 schematics. The model's parameters come from transistor benches of the same run, at the same corner and seed.
 `signoff run signoff/liltrim.toml` ended SIGNOFF OPEN with 24 of 25 spec items met and the one failing row on the
@@ -43,15 +43,15 @@ errors in KLayout's deck and Magic's full rules, an LVS match, 0.148 mm2). Each 
 | model_agreement | at most 0.15 LSB | tt, slow, fast, 3 seeds each | model against the extracted core | 0.024 to 0.039 LSB | met |
 | untrimmed_dnl | reported | tt, slow, fast, 3 seeds each | core extracted | 0.220 to 0.817 LSB | reported |
 | sfdr (stretch) | at least 66 dB | tt, slow, fast, 3 seeds each | trimmed model, static transfer | 68.9 to 76.7 dB | met |
-| segment_trim | at most 0.3 LSB | tt, slow, fast | whole circuit, core extracted | tt 0.053, slow 0.069, fast 0.002 LSB (codes 45, 43, 46) | met |
+| segment_trim | at most 0.3 LSB | tt, slow, fast | whole circuit, core extracted | tt 0.053, slow 0.188, fast 0.002 LSB (codes 45, 44, 46) | met |
 | function_typical | at most 0.5 LSB | tt, 3 seeds | whole circuit, core extracted | 0.081 to 0.213 LSB | met |
-| function | at most 0.5 LSB | tt, slow, fast | whole circuit, core extracted | 0.002 to 0.069 LSB | met |
-| comparator_offset | sigma at most 1.2 mV | slow, 20 seeds | schematic | 0.667 mV | met |
+| function | at most 0.5 LSB | tt, slow, fast | whole circuit, core extracted | 0.002 to 0.188 LSB | met |
+| comparator_offset | sigma at most 1.2 mV | slow, 20 seeds | schematic | 0.668 mV | met |
 | trim_yield | at least 0.95 | slow at -40 C and 105 C, 200 samples each | model, mismatch and noise from leaf schematics | 1.00 at both (worst carry DNL of any sample 0.430 LSB at -40 C and 0.412 LSB at 105 C) | met |
-| settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 3.3, slow 4.5, fast 3.5 ns | met |
-| settling (liltrim_core) | at most 40 ns | tt, slow, fast | core extracted alone with drivers and bias | 1.8 to 4.9 ns | met |
+| settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 2.1, slow 3.3, fast 2.6 ns | met |
+| settling (liltrim_core) | at most 40 ns | tt, slow, fast | core extracted alone with drivers and bias | tt 1.6, slow 7.0, fast 1.8 ns | met |
 | top_segment_current | at most 0.15 LSB | slow at -40 C and 105 C | leaf-cell array | 0.016 and 0.037 LSB | met |
-| power | at most 4.5 mW | tt | analog top without the logic, core extracted | 3.80 mW, and 0.29 mW of trim logic from the routed design | met |
+| power | at most 4.5 mW | tt | analog top without the logic, core extracted | 3.79 mW, and 0.29 mW of trim logic from the routed design | met |
 | logic_bench | 0 failures | none | trim logic RTL around the model, Icarus | 0 of 18 cases | met |
 | logic_reset | 0 unknown outputs | none | synthesised netlist of kit cells, Icarus | 0 | met |
 | flow_route, flow_setup, flow_hold, flow_derate | 0, at least 0 ns, at least 0 ns, 5% | slow and fast timing | routed trim logic, stock OpenROAD flow | 0 violations, 13.608 ns, 0.142 ns, 5% | met |
@@ -60,12 +60,12 @@ The project's own rows, from the same run:
 
 | row | limit | corners | source | value | status |
 |---|---|---|---|---|---|
-| full_rise_settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 30.9, slow 58.4, fast 26.9 ns | pending (missed at slow after three attempts) |
+| full_rise_settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 30.4, slow 58.4, fast 26.9 ns | pending (missed at slow after three attempts) |
 | full_fall_settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 20.3, slow 23.4, fast 18.0 ns | met |
-| comparator_memory | at most 0.02 mV | tt, slow, fast | schematic | tt 0.0045, slow 0.0110, fast 0.0143 mV | met |
+| comparator_memory | at most 0.02 mV | tt, slow, fast | schematic | tt 0.0038, slow 0.0042, fast 0.0133 mV | met |
 | preamp_gain | at least 12 | tt, slow, fast | schematic | tt 17.3, slow 21.7, fast 14.3 | met |
-| preamp_tau | at most 7 ns | tt, slow, fast | schematic | tt 4.74, slow 5.81, fast 3.90 ns | met |
-| comparator_noise | at most 50 uV | tt, slow, fast | schematic, estimate from .noise | tt 37.7, slow 28.8, fast 48.8 uV | met |
+| preamp_tau | at most 7 ns | tt, slow, fast | schematic | tt 4.76, slow 5.83, fast 3.92 ns | met |
+| comparator_noise | at most 50 uV | tt, slow, fast | schematic, estimate from .noise | tt 37.6, slow 28.8, fast 48.7 uV | met |
 | corr_step_min, corr_step_max | 0.8 to 1.2 steps | tt, slow, fast | schematic | 0.9996 to 1.0004 steps | met |
 | serial_readout | 0 wrong bits | tt, slow, fast | logic in d_cosim, comparator schematic, trim_sdo after its kit buffer | 0 | met |
 
@@ -97,24 +97,24 @@ crossings of the specification's ranges (doc/crossings.rst); it is not part of C
 
 ### CPU time
 
-Each run uses one ngspice thread. The times are minutes of one run in the CI run of commit 7ae892e, taken from
+Each run uses one ngspice thread. The times are minutes of one run in the CI run of commit b0b9b91, taken from
 its run folders with the machine loaded at about eight jobs on eight cores, so they stand for CPU minutes.
 
 | bench | what it runs | runs in `signoff run` | CPU per run |
 |---|---|---|---|
-| top | whole circuit with the trim logic in d_cosim: trim of segment 8, then codes 0, 1023, 512, 511, 512 (2.3 us) | 6 | 14.4 min |
-| step | analog top through the clocked path: 0 to 1023, 1023 to 0, 511 to 512, and an 8 us hold of 1023 | 3 | 9.0 min |
-| linearity | model parameters from operating points of the extracted core, the comparator deck, the model's trim, carries on the core | 9 | 2.2 min (5.1 at most) |
+| top | whole circuit with the trim logic in d_cosim: trim of segment 8, then codes 0, 1023, 512, 511, 512 (2.3 us) | 6 | 16.4 min |
+| step | analog top through the clocked path: 0 to 1023, 1023 to 0, 511 to 512, and an 8 us hold of 1023 | 3 | 8.1 min |
+| linearity | model parameters from operating points of the extracted core, the comparator deck, the model's trim, carries on the core | 9 | 2.5 min (5.7 at most) |
 | yield | one model sample: leaf cells in one DC sweep, the comparator deck, the model's trim | 400 | 8 s |
-| comparator | preamplifier and latch, ramps up and down and small inputs after large ones, through kit resistors | 20 at slow, 1 at tt and fast | 0.9 min |
-| readout | full trim in d_cosim against a bench current DAC, real comparator, readout of segment 1 | 3 | 3.1 min |
-| power | analog top at 20 MHz with a changing code | 1 | 3.2 min |
-| flow | stock OpenROAD flow on the trim logic, two threads, and timing of each corner | 1 | 7.5 min (10.7 CPU min) |
+| comparator | preamplifier and latch, ramps up and down and small inputs after large ones, through kit resistors | 20 at slow, 1 at tt and fast | 1.2 min |
+| readout | full trim in d_cosim against a bench current DAC, real comparator, readout of segment 1 | 3 | 2.9 min |
+| power | analog top at 20 MHz with a changing code | 1 | 2.8 min |
+| flow | stock OpenROAD flow on the trim logic, two threads, and timing of each corner | 1 | 7.0 min (about 10 CPU min) |
 | preamp | gain, time constant and .noise of the preamplifier | 3 | under 0.1 min |
 | corr_step | one segment's correction codes 28 to 40 on operating points | 3 | under 0.1 min |
 | headroom | array of leaf cells, segment 15 alone and at full scale | 2 | 0.1 min |
 | logic | logic bench around the model and the Icarus reset test | 1 | 0.1 min |
-| core_step | extracted core alone with drivers, bias and correction sources, 511 to 512 | 3 | 3.8 min |
+| core_step | extracted core alone with drivers, bias and correction sources, 511 to 512 | 3 | 3.3 min |
 
 About six minutes of each top run go to ngspice's expansion of the kit's device subcircuits, which grows faster
 than the number of devices (doc/notes/top_bench_time.rst). Building, DRC, LVS and extraction of the core take
