@@ -296,6 +296,10 @@ The power row holds the analog macro. The trim logic adds 0.29 mW at typical, re
 with every input toggling 0.1 times a clock cycle (OpenROAD's report_power), so the macro with its logic takes
 about 4.08 mW. In normal mode the logic is held in reset and takes less.
 
+segment_trim and function at slow read 0.188 LSB (code 44) at the whole-circuit bench's kept settings, and 0.0695
+LSB (code 43) with the step halved and reltol at 1e-4. A trial half a step from the balance point is decided
+differently, so the slow figure stays on the pending list as a measurement; both values meet 0.3 LSB.
+
 The full-scale rise misses 40 ns at slow. After three attempts on the bias (doc/notes/vc_kick.rst) about 0.85 LSB
 still decays over 20 to 40 ns after the edge; the next step is a segment cascode of more gain, which changes the
 drawn core. The 511 to 512 step, which the specification holds to 40 ns, settles in 3.3 ns at slow.

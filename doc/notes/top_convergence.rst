@@ -39,3 +39,15 @@ close to a trial code is set by the simulator's tolerance and is no measurement.
 trim budget stands for it.
 
 The setting kept costs about 13 CPU minutes a run with the machine loaded, the checked one about 23.
+
+After the equalizer and driver changes
+--------------------------------------
+
+The latch's equalizer became an lvt device and both driver kinds were resized after the check above. In the CI
+run of commit b0b9b91 the kept settings then stored code 44 at slow (searches 43 and 44, the mean rounded up),
+and segment_trim read 0.188 LSB. The same deck at 0.5 ns and reltol 1e-4, run once at slow without mismatch
+through a configuration outside the project, stored 43 (both searches 43) and read 0.0695 LSB, as before the
+changes. The decision that differs is the swapped search's trial 44, which lies about half a step above the
+balance point. Both values meet the 0.3 LSB limit, but at slow the kept settings no longer give a measurement,
+so the item top_convergence_slow stays on the pending list until the bench runs at settings that a further
+halving of the step and tenfold tighter reltol leave unchanged. tt and fast were not checked again.

@@ -43,7 +43,7 @@ errors in KLayout's deck and Magic's full rules, an LVS match, 0.148 mm2). Each 
 | model_agreement | at most 0.15 LSB | tt, slow, fast, 3 seeds each | model against the extracted core | 0.024 to 0.039 LSB | met |
 | untrimmed_dnl | reported | tt, slow, fast, 3 seeds each | core extracted | 0.220 to 0.817 LSB | reported |
 | sfdr (stretch) | at least 66 dB | tt, slow, fast, 3 seeds each | trimmed model, static transfer | 68.9 to 76.7 dB | met |
-| segment_trim | at most 0.3 LSB | tt, slow, fast | whole circuit, core extracted | tt 0.053, slow 0.188, fast 0.002 LSB (codes 45, 44, 46) | met |
+| segment_trim | at most 0.3 LSB | tt, slow, fast | whole circuit, core extracted | tt 0.053, slow 0.188, fast 0.002 LSB (codes 45, 44, 46); at slow 0.0695 LSB (code 43) with 0.5 ns and reltol 1e-4, outside CI | met; the slow figure is pending as a measurement (top_convergence_slow) |
 | function_typical | at most 0.5 LSB | tt, 3 seeds | whole circuit, core extracted | 0.081 to 0.213 LSB | met |
 | function | at most 0.5 LSB | tt, slow, fast | whole circuit, core extracted | 0.002 to 0.188 LSB | met |
 | comparator_offset | sigma at most 1.2 mV | slow, 20 seeds | schematic | 0.668 mV | met |
