@@ -157,11 +157,11 @@ proc bench::model {dir parameters} {
     set root $bench::root
     set image [file join $dir model.vvp]
     puts "bench: compiling the model"
+    file delete -force $image
     if {[catch {exec iverilog -g2012 -o $image [file join $root rtl liltrim_trim.sv] \
-            [file join $root model liltrim_model.sv] [file join $root tb model_run.sv] 2>@1} message]} {
-        if {![file exists $image]} {
-            error "model: iverilog failed: $message"
-        }
+            [file join $root model liltrim_model.sv] [file join $root tb model_run.sv] 2>@1} message]
+            || ![file exists $image]} {
+        error "model: iverilog failed: $message"
     }
     puts "bench: running the model"
     set log [file join $dir model.log]
