@@ -32,8 +32,9 @@ Pins
      - 1 selects trim mode; 0 is normal operation and holds the trim logic in reset
    * - trim_start
      - in
-     - a rising edge starts a trim; code[9:6] is read when the logic takes the edge, three clk cycles later
-       (0 trims all segments, k trims segment k)
+     - a level start: a high level seen while the logic is idle and armed starts a trim three clk edges after
+       the later of trim_start and test_mode rises, and code[9:6] is read then (0 trims all segments, k trims
+       segment k); see the tester procedure for what is ignored
    * - trim_sdo
      - out
      - serial readout after a full trim: a start bit of 1, then 90 code bits, segment 1 first, MSB first
@@ -70,22 +71,68 @@ stored code is the mean of the two with every half rounded up, so the comparator
 Tester procedure
 ----------------
 
-1. Power up vdd with clk running at 20 MHz and hold test_mode low for at least three clk cycles, because a part
-   powered up in test mode starts with unknown state. Keep trim_start low.
-2. Set code[9:6] to 0, raise test_mode and give trim_start a rising edge, in the same cycle or later. Hold
-   code[9:6] until the trim begins, three clk cycles after the edge.
-3. Watch trim_sdo, which stays low during the trim. 423 clk cycles after the trim_start edge (three to
-   synchronise it and 420 for the fifteen segments) it sends a start bit of 1.
+1. Power up vdd with clk running at 20 MHz and hold test_mode low for at least three clk cycles with trim_start
+   low, because a part powered up in test mode starts with unknown state.
+2. Set code[9:6] to 0, then raise test_mode and trim_start in either order, in the same cycle or apart. Hold
+   code[9:6] until the trim begins, on edge 3 of the count below.
+3. Watch trim_sdo, which stays low during the trim. It sends a start bit of 1 on edge 423.
 4. Read the 90 code bits on the next 90 clk cycles, one a cycle, segment 1 first and MSB first. trim_sdo
-   changes on the rising edge of clk, so sample it on the falling edge. It returns low after the last bit.
+   changes on the rising edge of clk, so sample it on the falling edge. It returns low on edge 514.
 5. With test_mode still high, the DAC converts code with the trimmed codes, so the part can be measured trimmed.
 6. Write the 90 bits back to trim_code in the order read (segment k at trim_code[6k-1:6k-6], MSB at 6k-1) and
    lower test_mode. From then on the part converts with trim_code, whatever the state of the logic.
 
-A full trim with readout takes 514 clk cycles, 25.7 us. To trim one segment, set k on code[9:6] with the
-trim_start edge. The segment is trimmed in 28 cycles and the part returns to conversion with its new code,
-without a readout. A code of 0 or 63 in the readout means that the segment's search ran to the end of the
-correction range, and the part should be rejected.
+Edges are the rising edges of clk, and edge 1 is the first edge that finds test_mode and trim_start both high. An
+edge finds a pin high when the pin rose at least 5 ns before it. A rise closer to the edge can be found one edge
+later, which delays every event below by one cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Event
+   * - 3
+     - code[9:6] is read and the trim begins
+   * - 31
+     - a single-segment trim ends, and the part converts with the segment's new code
+   * - 423
+     - a full trim ends, and trim_sdo sends its start bit
+   * - 424 to 513
+     - trim_sdo sends the 90 code bits
+   * - 514
+     - trim_sdo returns low and the readout ends
+
+A full trim with readout takes 514 clk cycles, 25.7 us. To trim one segment, set k on code[9:6] instead of 0. The
+segment is trimmed in 28 cycles and the part returns to conversion with its new code, without a readout. A code
+of 0 or 63 in the readout means that the segment's search ran to the end of the correction range, and the part
+should be rejected.
+
+trim_start is a level input, sampled on every edge through a two-stage synchroniser. The logic starts a trim when
+it finds the pin high while it is idle and a start is armed. A start is armed when an edge finds trim_start low
+while test_mode is low or while the logic is idle, and it is disarmed when the trim begins. The logic is idle
+from the edge that ends a trim or a readout (edge 31 or 514) until the next trim begins, and while test_mode is
+low. One rise of the pin therefore gives at most one trim, however long the pin is held high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trim_start
+     - Result
+   * - low while test_mode is low, then raised before test_mode, with it or after it
+     - A trim begins on edge 3.
+   * - low at edge 31 (single segment) or 514 (full trim) or later, then raised
+     - A new trim begins on edge 3, counted from the first edge that finds the pin high again.
+   * - raised while a trim or readout runs, up to its last cycle
+     - Ignored, whether the pin is released or held high past the end.
+   * - held high from before test_mode fell until after it rose again
+     - Ignored. Lower the pin for at least 55 ns and raise it again.
+   * - high for less than 55 ns, or low for less than 55 ns between two trims
+     - Can be missed. A pulse that spans no edge is never seen.
+
+The pin must be high for at least 55 ns (one clk period and 5 ns) to be taken, and low for at least as long to arm
+the next start. The 5 ns cover the setup and hold time of the synchroniser's first flip-flop and the skew between
+the paths of trim_start and clk to it. If trim_start is held high from power-up, against step 1, whether a trim
+starts when test_mode rises is unknown.
 
 The logic bench (tests/logic) runs each of the following cases around the model, and the Icarus reset test
 runs the synthesised netlist from power-up:
@@ -96,19 +143,25 @@ runs the synthesised netlist from power-up:
    * - Misuse
      - What the tester sees
    * - trim_start raised again during a trim
-     - The edge is ignored and not kept for later. The trim and its readout run to the end unchanged.
-   * - trim_start raised again during the readout
-     - The edge is ignored and the readout is intact. A later edge, with the logic idle, starts a new trim.
+     - The rise is ignored and not kept for later. The trim and its readout run to the end unchanged, and no trim
+       follows while the pin stays high.
+   * - trim_start raised in one of the last three cycles of a single-segment trim, held high or pulsed for 55 ns
+     - The rise is ignored. No second trim starts, the stored codes do not change and trim_sdo stays low.
+   * - trim_start raised again during the readout, including its last three cycles
+     - The rise is ignored and the readout is intact. No trim starts after it, and a later rise with the pin low
+       at edge 514 or after starts a new trim.
    * - test_mode dropped during a trim
      - trim, swap and trim_sdo fall at once and the correction sources take trim_code. Every stored code returns
        to 32. A trim_start held high through the reset starts nothing when test_mode rises again.
    * - test_mode dropped during the readout
      - trim_sdo falls at once and the readout stops; the codes are lost and the trim must be run again.
+   * - trim_start and test_mode raised 2 ns either side of one edge, in either order
+     - The trim begins on the third edge after the later of the two rises.
    * - a segment so far off that its search runs out of range
      - The search stops at 0 or 63 and never wraps. The readout shows 0 or 63 for that segment.
    * - power-up with test_mode already high
-     - The state is unknown until test_mode has been low for three clk cycles, after which every output is
-       known and a trim runs normally.
+     - The state is unknown until test_mode has been low for three clk cycles with trim_start low, after which
+       every output is known and a trim runs normally.
 
 Performance
 -----------

@@ -47,7 +47,7 @@ logic-synth: $(LOGIC_RTL)
 	@yosys -p "read_slang $(LOGIC_RTL); synth -top liltrim_trim; \
 	    select -assert-none t:\$$dlatch* t:\$$adlatch* t:\$$_DLATCH* t:\$$_SR_*; stat" \
 	    >$(LOGIC_DIR)/yosys.log 2>&1 || { tail -n 20 $(LOGIC_DIR)/yosys.log; exit 1; }
-	@echo "logic-synth: no latches, $$(awk '/Printing statistics/ {count = 0} /[$$]_DFF/ {count += $$1} \
+	@echo "logic-synth: no latches, $$(awk '/Printing statistics/ {count = 0} /[$$]_[A-Z]*DFF[A-Z]*_/ {count += $$1} \
 	    END {print count}' $(LOGIC_DIR)/yosys.log) flip-flops, see $(LOGIC_DIR)/yosys.log"
 
 # Reset test of the synthesised netlist in Icarus

@@ -35,8 +35,12 @@ module liltrim_trim #(
 
   logic [1:0] reset_sync;
   logic       reset_n;
-  logic [2:0] start_sync;
-  logic       start_edge;
+  logic [1:0] start_sync;
+  logic       start_level;
+  logic       idle;
+  logic       was_idle;
+  logic       armed;
+  logic       start;
 
   logic                      searching;
   logic                      reading;
@@ -67,13 +71,27 @@ module liltrim_trim #(
 
   assign reset_n = reset_sync[1];
 
-  // Synchronise trim_start and find its rising edge
-  // The chain has no reset and follows the pin while test_mode is low, so an edge given as
-  // test_mode rises is taken and a pin held high through the reset is not.
+  // Synchronise trim_start
   always_ff @(posedge clk)
-    start_sync <= {start_sync[1:0], trim_start};
+    start_sync <= {start_sync[0], trim_start};
 
-  assign start_edge = start_sync[1] & ~start_sync[2];
+  assign start_level = start_sync[1];
+  assign idle = !searching && !reading;
+  assign start = idle && armed && start_level;
+
+  // Note whether the synchronised sample was taken while idle
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) was_idle <= 1'b1;
+    else was_idle <= idle;
+
+  // Arm a start on a low sample taken while idle
+  // A sample counts only if it was taken at or after the edge that ended the last trim, so a
+  // pin raised in the last cycles of a trim or readout starts nothing. The flip-flop has no
+  // reset and arms while test_mode is low, so a pin raised before test_mode is taken once the
+  // reset is released, and a pin held high through the reset is not.
+  always_ff @(posedge clk)
+    if (!idle) armed <= 1'b0;
+    else if (was_idle && !start_level) armed <= 1'b1;
 
   // Capture the comparator on the falling edge after its strobe
   always_ff @(negedge clk or negedge reset_n)
@@ -160,7 +178,7 @@ module liltrim_trim #(
           read_pointer <= read_pointer - 1'b1;
         end
       end
-    end else if (start_edge) begin
+    end else if (start) begin
       searching <= 1'b1;
       phase <= '0;
       trial <= PRESET;

@@ -21,6 +21,9 @@ module liltrim_trim_tb;
   localparam real BOUND = 0.75;
   localparam real NOISE_SIGMAS = 4.0;
   localparam real MARGIN = 1.0e-6;
+  localparam real SKEW = 2.0;
+  localparam real MIN_PULSE = PERIOD + 5.0;
+  localparam int HOLD_CYCLES = 10;
 
   // Power up in test mode, so the logic starts unknown
   logic            clk = 1'b0;
@@ -38,6 +41,9 @@ module liltrim_trim_tb;
   real    segment_current [1:SEGMENTS];
   real    segment_level [1:SEGMENTS];
   real    segment_slope [1:SEGMENTS];
+  real    correction_transfer [1:SEGMENTS];
+  real    segment_cross [1:SEGMENTS];
+  real    replica_cross;
   real    correction_bit [0:BITS-1];
   real    lsb_current [0:LSB_BITS-1];
   real    main_transfer [0:LSB_BITS-1];
@@ -125,7 +131,7 @@ module liltrim_trim_tb;
       end
       if (name == "segment_current" || name == "segment_level" || name == "segment_slope" ||
           name == "correction_bit" || name == "lsb_current" || name == "main_transfer" ||
-          name == "replica_transfer") begin
+          name == "replica_transfer" || name == "correction_transfer" || name == "segment_cross") begin
         if ($fscanf(handle, "%d %f", index, value) != 2) $fatal(1, "logic: unreadable %s in %s", name, path);
       end else begin
         index = 0;
@@ -134,6 +140,9 @@ module liltrim_trim_tb;
       if (name == "segment_current") segment_current[index] = value;
       else if (name == "segment_level") segment_level[index] = value;
       else if (name == "segment_slope") segment_slope[index] = value;
+      else if (name == "correction_transfer") correction_transfer[index] = value;
+      else if (name == "segment_cross") segment_cross[index] = value;
+      else if (name == "replica_cross") replica_cross = value;
       else if (name == "correction_bit") correction_bit[index] = value;
       else if (name == "lsb_current") lsb_current[index] = value;
       else if (name == "main_transfer") main_transfer[index] = value;
@@ -300,10 +309,6 @@ module liltrim_trim_tb;
   // Follow a trim from its start to the end of the readout
   task automatic follow_trim(input int select, input logic release_start, output int errors,
                              output logic [BITS-1:0] stream, output int delay);
-    int high;
-    int wrong_segment;
-    int noisy;
-    int expected;
     errors = 0;
     stream = 'x;
     clear_records();
@@ -319,6 +324,16 @@ module liltrim_trim_tb;
       $display("  trim began %0d cycles after trim_start, not %0d", delay, SYNC_CYCLES);
       errors++;
     end
+    follow_sequence(select, errors, stream);
+  endtask
+
+  // Follow a running trim from its first cycle to the end of the readout
+  task automatic follow_sequence(input int select, inout int errors, output logic [BITS-1:0] stream);
+    int high;
+    int wrong_segment;
+    int noisy;
+    int expected;
+    stream = 'x;
 
     // Follow the segments
     high = 0;
@@ -871,6 +886,321 @@ module liltrim_trim_tb;
     trim_code = {SEGMENTS{6'b010011}};
   endtask
 
+  // Count rising edges until the trim begins, reading 1 ns after each edge
+  task automatic edges_to_trim(output int edges);
+    edges = 0;
+    while (dut.trim !== 1'b1 && edges < START_LIMIT) begin
+      @(posedge clk);
+      #1;
+      edges++;
+    end
+  endtask
+
+  // Check that no trim runs and trim_sdo stays low, and that the stored codes do not move
+  task automatic check_no_trim(input int cycles, input logic [BITS-1:0] codes, inout int errors);
+    int active;
+    active = 0;
+    repeat (cycles) begin
+      @(negedge clk);
+      if (dut.trim !== 1'b0 || trim_sdo !== 1'b0) active++;
+    end
+    if (active != 0) begin
+      $display("  trim or trim_sdo high in %0d of %0d cycles", active, cycles);
+      errors++;
+    end
+    for (int k = 1; k <= SEGMENTS; k++)
+      if (field(corr, k) != field(codes, k)) begin
+        $display("  segment %0d moved from %0d to %0d", k, field(codes, k), field(corr, k));
+        errors++;
+      end
+  endtask
+
+  // Follow a single-segment trim that has just begun, and check its code and the others
+  task automatic check_single_trim(input int select, input logic [BITS-1:0] previous, inout int errors);
+    int code_errors;
+    string detail;
+    logic [BITS-1:0] stream;
+    @(negedge clk);
+    code = {4'd0, 6'd0};
+    follow_sequence(select, errors, stream);
+    check_segments(select, select, 1'b1, BOUND, code_errors, detail);
+    errors += code_errors;
+    for (int k = 1; k <= SEGMENTS; k++)
+      if (k != select && field(corr, k) != field(previous, k)) begin
+        $display("  segment %0d moved from %0d to %0d", k, field(previous, k), field(corr, k));
+        errors++;
+      end
+  endtask
+
+  // Raise trim_start and test_mode 2 ns either side of one clock edge
+  // The trim must begin on the third edge after the later of the two.
+  task automatic case_skew(input string name, input logic mode_first, input int select);
+    int errors;
+    int edges;
+    string first;
+    logic [BITS-1:0] previous;
+    use_params("plus");
+    reset_logic(3);
+    clear_records();
+    errors = 0;
+    previous = corr;
+
+    // Reset with both pins low, then raise them across an edge
+    @(negedge clk);
+    test_mode = 1'b0;
+    repeat (3) @(posedge clk);
+    code = {4'(select), 6'd0};
+    #(PERIOD - SKEW);
+    if (mode_first) test_mode = 1'b1;
+    else trim_start = 1'b1;
+    @(posedge clk);
+    #(SKEW);
+    if (mode_first) trim_start = 1'b1;
+    else test_mode = 1'b1;
+
+    edges_to_trim(edges);
+    if (dut.trim !== 1'b1) begin
+      $display("  no trim within %0d edges of the later pin", START_LIMIT);
+      errors++;
+    end else begin
+      if (edges != SYNC_CYCLES) begin
+        $display("  trim began on edge %0d after the later pin, not %0d", edges, SYNC_CYCLES);
+        errors++;
+      end
+      trim_start = 1'b0;
+      check_single_trim(select, previous, errors);
+    end
+    trim_start = 1'b0;
+    first = mode_first ? "test_mode" : "trim_start";
+    report(name, errors, $sformatf("(%s first, trim of segment %0d on edge %0d after the later pin, code %0d)",
+                                   first, select, edges, field(corr, select)));
+  endtask
+
+  // Raise trim_start in the reset and hold it until the trim begins
+  task automatic case_start_in_reset();
+    int errors;
+    int edges;
+    logic [BITS-1:0] previous;
+    use_params("plus");
+    reset_logic(3);
+    clear_records();
+    errors = 0;
+    previous = corr;
+    @(negedge clk);
+    test_mode = 1'b0;
+    repeat (2) @(negedge clk);
+    code = {4'd12, 6'd0};
+    trim_start = 1'b1;
+    repeat (3) @(negedge clk);
+    test_mode = 1'b1;
+    edges_to_trim(edges);
+    if (dut.trim !== 1'b1) begin
+      $display("  no trim within %0d edges of the test_mode rise", START_LIMIT);
+      errors++;
+    end else begin
+      if (edges != SYNC_CYCLES) begin
+        $display("  trim began on edge %0d after the test_mode rise, not %0d", edges, SYNC_CYCLES);
+        errors++;
+      end
+      trim_start = 1'b0;
+      check_single_trim(12, previous, errors);
+    end
+    trim_start = 1'b0;
+    report("start_in_reset", errors, $sformatf("(trim of segment 12 on edge %0d after the test_mode rise)", edges));
+  endtask
+
+  // Give trim_start the shortest stated pulse at several phases of the clock
+  // Each pulse must start exactly one trim, on the third edge after its rise.
+  task automatic case_short_pulse();
+    int errors;
+    int edges;
+    int offsets [0:4] = '{1, 13, 25, 37, 49};
+    int selects [0:4] = '{2, 5, 9, 13, 15};
+    string taken;
+    logic [BITS-1:0] previous;
+    use_params("zero");
+    reset_logic(3);
+    clear_records();
+    errors = 0;
+    taken = "";
+    for (int i = 0; i < 5; i++) begin
+      previous = corr;
+      @(posedge clk);
+      #(offsets[i]);
+      code = {4'(selects[i]), 6'd0};
+      trim_start = 1'b1;
+      fork
+        #(MIN_PULSE) trim_start = 1'b0;
+      join_none
+      edges_to_trim(edges);
+      taken = {taken, $sformatf(" %0d", edges)};
+      if (dut.trim !== 1'b1) begin
+        $display("  pulse %0d ns after an edge started no trim", offsets[i]);
+        errors++;
+      end else begin
+        if (edges != SYNC_CYCLES) begin
+          $display("  pulse %0d ns after an edge: trim on edge %0d, not %0d", offsets[i], edges, SYNC_CYCLES);
+          errors++;
+        end
+        check_single_trim(selects[i], previous, errors);
+      end
+    end
+    report("short_pulse", errors, $sformatf("(%.0f ns pulses at 1 to 49 ns after an edge, trims on edges%s)",
+                                            MIN_PULSE, taken));
+  endtask
+
+  // Raise trim_start in one of the last cycles of a single-segment trim
+  // The pin is held high past the end or pulsed at the shortest stated width, and neither
+  // may start another trim. A start given after the pin has been low then trims as usual.
+  task automatic case_start_late_in_trim(input int ahead);
+    int errors;
+    int high;
+    int delay;
+    int retrims;
+    logic [BITS-1:0] after;
+    use_params("minus");
+    errors = 0;
+    for (int held = 0; held < 2; held++) begin
+      reset_logic(3);
+      raise_start(5);
+      wait_trim(delay);
+      trim_start = 1'b0;
+      high = 0;
+      while (dut.trim === 1'b1 && high < 2 * CYCLES_PER_SEGMENT) begin
+        if (high == CYCLES_PER_SEGMENT - ahead) begin
+          code = {4'd9, 6'd0};
+          trim_start = 1'b1;
+          if (!held) begin
+            fork
+              #(MIN_PULSE) trim_start = 1'b0;
+            join_none
+          end
+        end
+        high++;
+        @(negedge clk);
+      end
+      if (high != CYCLES_PER_SEGMENT) begin
+        $display("  first trim high for %0d cycles", high);
+        errors++;
+      end
+      after = corr;
+      if (held) begin
+        fork
+          #(HOLD_CYCLES * PERIOD) trim_start = 1'b0;
+        join_none
+      end
+      check_no_trim(QUIET_CYCLES, after, errors);
+      if (field(corr, 9) != PRESET) begin
+        $display("  segment 9 holds %0d, not 32", field(corr, 9));
+        errors++;
+      end
+    end
+
+    // A fresh start after the pin was low
+    raise_start(9);
+    wait_trim(delay);
+    trim_start = 1'b0;
+    retrims = 0;
+    while (dut.trim === 1'b1 && retrims < 2 * CYCLES_PER_SEGMENT) begin
+      retrims++;
+      @(negedge clk);
+    end
+    if (delay != SYNC_CYCLES || retrims != CYCLES_PER_SEGMENT) begin
+      $display("  a later start gave a trim %0d cycles long after %0d cycles", retrims, delay);
+      errors++;
+    end
+    report($sformatf("start_late_in_trim_%0d", ahead), errors,
+           $sformatf("(edge %0d cycles before the end, held and pulsed, ignored; a later start trims)", ahead));
+  endtask
+
+  // Raise trim_start in one of the last cycles of the readout
+  task automatic case_start_late_in_readout(input int ahead);
+    int errors;
+    int delay;
+    int cycles;
+    logic [BITS-1:0] stream;
+    logic [BITS-1:0] after;
+    use_params("minus");
+    errors = 0;
+    for (int held = 0; held < 2; held++) begin
+      reset_logic(3);
+      raise_start(0);
+      wait_trim(delay);
+      trim_start = 1'b0;
+      cycles = 0;
+      while (dut.trim === 1'b1 && cycles < 2 * FULL_CYCLES) begin
+        @(negedge clk);
+        cycles++;
+      end
+      if (trim_sdo !== 1'b1) begin
+        $display("  no start bit");
+        errors++;
+      end
+      for (int i = BITS - 1; i >= 0; i--) begin
+        @(negedge clk);
+        stream[i] = trim_sdo;
+        if (i == ahead - 1) begin
+          code = {4'd0, 6'd0};
+          trim_start = 1'b1;
+          fork
+            #(held ? HOLD_CYCLES * PERIOD : MIN_PULSE) trim_start = 1'b0;
+          join_none
+        end
+      end
+      after = corr;
+      if (written_back(stream) !== after) begin
+        $display("  readout differs from the stored codes");
+        errors++;
+      end
+      check_no_trim(QUIET_CYCLES, after, errors);
+    end
+    report($sformatf("start_late_in_readout_%0d", ahead), errors,
+           $sformatf("(edge %0d cycles before the end, held and pulsed, ignored)", ahead));
+  endtask
+
+  // Raise trim_start in the first cycle after a trim or a readout ends
+  // The pin was low at the edge that ended it, so the start is armed and taken.
+  task automatic case_start_after_end();
+    int errors;
+    int delay;
+    int cycles;
+    string detail;
+    logic [BITS-1:0] stream;
+    use_params("minus");
+    reset_logic(3);
+    errors = 0;
+    detail = "";
+    for (int full = 0; full < 2; full++) begin
+      raise_start(full ? 0 : 5);
+      wait_trim(delay);
+      trim_start = 1'b0;
+      cycles = 0;
+      while (dut.trim === 1'b1 && cycles < 2 * FULL_CYCLES) begin
+        @(negedge clk);
+        cycles++;
+      end
+      if (full) repeat (BITS + 1) @(negedge clk);
+      if (dut.trim !== 1'b0 || trim_sdo !== 1'b0) begin
+        $display("  still busy %0d cycles after the trim began", cycles);
+        errors++;
+      end
+      clear_records();
+      code = {4'd9, 6'd0};
+      trim_start = 1'b1;
+      wait_trim(delay);
+      trim_start = 1'b0;
+      if (dut.trim !== 1'b1 || delay != SYNC_CYCLES) begin
+        $display("  a start in the first idle cycle after the %s gave no trim within %0d cycles",
+                 full ? "readout" : "trim", delay);
+        errors++;
+      end else begin
+        follow_sequence(9, errors, stream);
+      end
+      detail = {detail, $sformatf(" %0d", delay)};
+    end
+    report("start_after_end", errors, $sformatf("(starts after a trim and after a readout taken in%s cycles)", detail));
+  endtask
+
   // Trim with the comparator's noise
   // A decision errs only where the noise exceeds the trial's distance from the threshold,
   // and the search then ends no further from its noiseless result than that noise. The
@@ -920,6 +1250,13 @@ module liltrim_trim_tb;
     case_drop_in_search();
     case_drop_in_readout();
     case_start_with_mode();
+    case_skew("start_skew_pin_first", 1'b0, 8);
+    case_skew("start_skew_mode_first", 1'b1, 8);
+    case_start_in_reset();
+    case_short_pulse();
+    for (int ahead = 1; ahead <= 3; ahead++) case_start_late_in_trim(ahead);
+    for (int ahead = 1; ahead <= 3; ahead++) case_start_late_in_readout(ahead);
+    case_start_after_end();
     case_noise();
     $display("logic: %0d passed, %0d failed", passed, failed);
     $finish;
