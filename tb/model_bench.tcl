@@ -71,7 +71,7 @@ proc bench::reading {tag expression} {
 # The offset is the input difference at which the preamplifier's outputs balance, from
 # two operating points; the latch's own offset, divided by the preamplifier gain, is
 # left out. The noise is an estimate from .noise: the comparator with 1 kOhm kit
-# resistors at its inputs, as the ladders present, integrated from 100 kHz up and
+# resistors and the 2 pF MIM at its inputs, as the ladders present, integrated from 100 kHz up and
 # referred to the input by the gain at 100 kHz. KLU breaks .noise, so a deck that
 # holds the comparator keeps the sparse solver.
 proc bench::comparator_circuit {level} {
@@ -83,6 +83,8 @@ proc bench::comparator_circuit {level} {
         "vcmp_p cmp_sp 0 $level ac 0.5" "vcmp_n cmp_sn 0 $level ac -0.5" \
         "xcmp_rp cmp_sp cmp_inp 0 sky130_fd_pr__res_high_po w=5.73 l=17" \
         "xcmp_rn cmp_sn cmp_inn 0 sky130_fd_pr__res_high_po w=5.73 l=17" \
+        "xcmp_cp cmp_inp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 mf=1" \
+        "xcmp_cn cmp_inn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 mf=1" \
         "xcmp_pre cmp_inp cmp_inn 0 vdd cmp_vb cmp_outp cmp_outn vdd 0 liltrim_preamp" \
         "xcmp_latch cmp_outp cmp_outn 0 vdd cmp_out vdd 0 liltrim_latch" \
         "xcmp_load cmp_out 0 0 vdd vdd cmp_load sky130_fd_sc_hd__inv_1"

@@ -56,17 +56,20 @@ let ladder_gain = ladder_gain[0]
 * It is an estimate from .noise: ngspice has no periodic noise analysis, and its devices
 * are silent in transient.
 noise v(quiet_outp, quiet_outn) vqp dec 50 100k 10g
-let noise_uv = noise2.onoise_total / ac1.gain * 1e6
+let own_noise_uv = noise2.onoise_total / ac1.gain * 1e6
+
+* The decision noise is the first copy's, whose inputs carry the ladders' kT/C
 noise v(outp, outn) ip dec 50 100k 10g
-let total_uv = noise4.onoise_total / ac1.ladder_gain * 1e6
-let ladder_noise_uv = sqrt(abs(total_uv^2 - noise2.noise_uv^2))
-let noise_uv = noise2.noise_uv
+let noise_uv = noise4.onoise_total / ac1.ladder_gain * 1e6
+let ladder_noise_uv = sqrt(abs(noise_uv^2 - noise2.own_noise_uv^2))
+let own_noise_uv = noise2.own_noise_uv
 let gain = ac1.gain
 let tau_ns = ac1.tau_ns
 
 echo "gain = $&gain"
 echo "tau_ns = $&tau_ns"
 echo "noise_uv = $&noise_uv"
+echo "own_noise_uv = $&own_noise_uv"
 echo "ladder_noise_uv = $&ladder_noise_uv"
 .endc
 .end
