@@ -12,12 +12,15 @@
 // | segment_level           | 1 to 15      | vout at which segment_current was read                     |
 // | segment_slope           | 1 to 15      | change of the segment current per volt of vout             |
 // | correction_bit          | 6(k-1) + b   | bit b of segment k's correction source, at the trim level  |
+// | correction_transfer     | 1 to 15      | segment k's correction current to vout, from codes 0 and 63 |
+// | segment_cross           | 1 to 15      | vref per ampere of segment k on the main ladder, in trim   |
 // | lsb_current             | 0 to 5       | LSB cell j                                                 |
 // | lsb_level               |              | vout of the LSB section alone, where lsb_current was read  |
 // | lsb_slope               |              | relative change of every LSB current per volt of vout      |
 // | dummy_current           |              | dummy source, into the replica's node 0                    |
 // | main_transfer           | 0 to 5       | main ladder, node j to vout                                |
 // | replica_transfer        | 0 to 5       | replica ladder, node j to vref                             |
+// | replica_cross           |              | vout per ampere of the loaded replica, in trim             |
 // | comparator_offset       |              | input difference at which the comparator balances          |
 // | comparator_noise        |              | rms input noise of one decision                            |
 // | noise_seed              |              | seed of the decision noise                                 |
@@ -44,12 +47,15 @@ module liltrim_model #(
   real segment_level [1:SEGMENTS];
   real segment_slope [1:SEGMENTS];
   real correction_bit [0:SEGMENTS*WIDTH-1];
+  real correction_transfer [1:SEGMENTS];
+  real segment_cross [1:SEGMENTS];
   real lsb_current [0:LSB_BITS-1];
   real lsb_level;
   real lsb_slope;
   real dummy_current;
   real main_transfer [0:LSB_BITS-1];
   real replica_transfer [0:LSB_BITS-1];
+  real replica_cross;
   real comparator_offset;
   real comparator_noise;
   integer noise_seed;
@@ -71,17 +77,19 @@ module liltrim_model #(
     real    value;
     logic [8*24-1:0] name;
     logic [8*200-1:0] line;
+    logic [6:0] scalars;
     handle = $fopen(path, "r");
     if (handle == 0) $fatal(1, "liltrim_model: cannot open %s", path);
     lines = 0;
+    scalars = '0;
     while (!$feof(handle)) begin
       line = '0;
       count = $fgets(line, handle);
       name = '0;
       if (count <= 1 || $sscanf(line, "%s", name) != 1 || name[7:0] == "#") continue;
       if (name == "segment_current" || name == "segment_level" || name == "segment_slope" ||
-          name == "correction_bit" || name == "lsb_current" || name == "main_transfer" ||
-          name == "replica_transfer") begin
+          name == "correction_bit" || name == "correction_transfer" || name == "segment_cross" ||
+          name == "lsb_current" || name == "main_transfer" || name == "replica_transfer") begin
         count = $sscanf(line, "%s %d %f", name, index, value);
         if (count != 3) $fatal(1, "liltrim_model: unreadable line in %s: %s", path, line);
       end else begin
@@ -91,37 +99,43 @@ module liltrim_model #(
       end
       lines++;
       case (name)
-        "segment_current":   segment_current[index] = value;
-        "segment_level":     segment_level[index] = value;
-        "segment_slope":     segment_slope[index] = value;
-        "correction_bit":    correction_bit[index] = value;
-        "lsb_current":       lsb_current[index] = value;
-        "lsb_level":         lsb_level = value;
-        "lsb_slope":         lsb_slope = value;
-        "dummy_current":     dummy_current = value;
-        "main_transfer":     main_transfer[index] = value;
-        "replica_transfer":  replica_transfer[index] = value;
-        "comparator_offset": comparator_offset = value;
-        "comparator_noise":  comparator_noise = value;
-        "noise_seed":        noise_seed = integer'(value);
+        "segment_current":     segment_current[index] = value;
+        "segment_level":       segment_level[index] = value;
+        "segment_slope":       segment_slope[index] = value;
+        "correction_bit":      correction_bit[index] = value;
+        "correction_transfer": correction_transfer[index] = value;
+        "segment_cross":       segment_cross[index] = value;
+        "lsb_current":         lsb_current[index] = value;
+        "lsb_level":           begin lsb_level = value; scalars[0] = 1'b1; end
+        "lsb_slope":           begin lsb_slope = value; scalars[1] = 1'b1; end
+        "dummy_current":       begin dummy_current = value; scalars[2] = 1'b1; end
+        "main_transfer":       main_transfer[index] = value;
+        "replica_transfer":    replica_transfer[index] = value;
+        "replica_cross":       begin replica_cross = value; scalars[3] = 1'b1; end
+        "comparator_offset":   begin comparator_offset = value; scalars[4] = 1'b1; end
+        "comparator_noise":    begin comparator_noise = value; scalars[5] = 1'b1; end
+        "noise_seed":          begin noise_seed = integer'(value); scalars[6] = 1'b1; end
         default: $fatal(1, "liltrim_model: unknown parameter %s in %s", name, path);
       endcase
     end
     $fclose(handle);
 
     // Reject a file that repeats one reading and lacks another
+    if (scalars != '1)
+      $fatal(1, "liltrim_model: scalar parameters missing in %s (found mask %b of lsb_level, lsb_slope, dummy_current, replica_cross, comparator_offset, comparator_noise, noise_seed, last first)",
+             path, scalars);
     for (int k = 1; k <= SEGMENTS; k++)
-      if (!(segment_current[k] > 0.0 && segment_level[k] > 0.0))
-        $fatal(1, "liltrim_model: segment %0d has no current or level in %s", k, path);
+      if (!(segment_current[k] > 0.0 && segment_level[k] > 0.0 && correction_transfer[k] > 0.0))
+        $fatal(1, "liltrim_model: segment %0d has no current, level or correction transfer in %s", k, path);
     for (int j = 0; j < LSB_BITS; j++)
       if (!(lsb_current[j] > 0.0 && main_transfer[j] > 0.0 && replica_transfer[j] > 0.0))
         $fatal(1, "liltrim_model: LSB cell or ladder node %0d missing in %s", j, path);
     for (int i = 0; i < SEGMENTS * WIDTH; i++)
       if (!(correction_bit[i] > 0.0))
         $fatal(1, "liltrim_model: correction bit %0d missing in %s", i, path);
-    if (lines != 3 * SEGMENTS + SEGMENTS * WIDTH + 3 * LSB_BITS + 6)
+    if (lines != 5 * SEGMENTS + SEGMENTS * WIDTH + 3 * LSB_BITS + 7)
       $fatal(1, "liltrim_model: %0d parameters in %s, expected %0d", lines, path,
-             3 * SEGMENTS + SEGMENTS * WIDTH + 3 * LSB_BITS + 6);
+             5 * SEGMENTS + SEGMENTS * WIDTH + 3 * LSB_BITS + 7);
     loaded = 1'b1;
   endtask
 
@@ -148,14 +162,15 @@ module liltrim_model #(
                                       input logic [SEGMENTS*WIDTH-1:0] codes);
     real fixed = 0.0;
     real slope = 0.0;
-    real base;
+    real level;
     real scale;
     real lsb_sum = 0.0;
     for (int k = first; k <= last; k++) begin
-      base = segment_current[k] + correction(k, codes[(k - 1) * WIDTH +: WIDTH]);
+      level = main_transfer[LSB_BITS - 1] * segment_current[k]
+            + correction_transfer[k] * correction(k, codes[(k - 1) * WIDTH +: WIDTH]);
       scale = segment_slope[k] / segment_current[k];
-      fixed += main_transfer[LSB_BITS - 1] * base * (1.0 - scale * segment_level[k]);
-      slope += main_transfer[LSB_BITS - 1] * base * scale;
+      fixed += level * (1.0 - scale * segment_level[k]);
+      slope += level * scale;
     end
     for (int j = 0; j < LSB_BITS; j++)
       if (lsb[j]) lsb_sum += main_transfer[j] * lsb_current[j];
@@ -165,23 +180,39 @@ module liltrim_model #(
   endfunction
 
   // Replica ladder in trim: six LSB cells and the dummy
+  function automatic real replica_current();
+    real sum = dummy_current;
+    for (int j = 0; j < LSB_BITS; j++) sum += lsb_current[j];
+    return sum;
+  endfunction
+
   function automatic real replica_output();
     real sum = replica_transfer[0] * dummy_current;
     for (int j = 0; j < LSB_BITS; j++) sum += replica_transfer[j] * lsb_current[j];
     return sum;
   endfunction
 
+  // Trim levels with the drop that each ladder's current puts under the other
+  function automatic real trim_output(input int k, input logic [SEGMENTS*WIDTH-1:0] codes);
+    return main_output(k, k, '0, codes) + replica_cross * replica_current();
+  endfunction
+
+  function automatic real trim_reference(input int k, input logic [SEGMENTS*WIDTH-1:0] codes);
+    return replica_output()
+         + segment_cross[k] * (segment_current[k] + correction(k, codes[(k - 1) * WIDTH +: WIDTH]));
+  endfunction
+
   // Conversion code, one clock late
   always_ff @(posedge clk) code_held <= code;
 
   // Output
-  always @* begin
+  always_comb begin
     if (!loaded) begin
       vout = 0.0;
       vref = 0.0;
     end else if (trim) begin
-      vout = main_output(int'(seg), int'(seg), '0, corr);
-      vref = replica_output();
+      vout = trim_output(int'(seg), corr);
+      vref = trim_reference(int'(seg), corr);
     end else begin
       vout = main_output(1, int'(code_held[9:6]), code_held[5:0], corr);
       vref = 0.0;

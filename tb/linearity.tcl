@@ -7,6 +7,35 @@ set dir $env(SIGNOFF_DIR)
 set seed [bench::seed]
 set test_current 50e-6
 
+# Modes: none for the macro's rows; carry for a configuration that lists only the core, whose
+# decks include the other blocks' schematics and read only what the trimmed carries need;
+# codes for the top bench, which compares the model's code of segment 8 with the one that
+# the logic stored on the same circuit, deliberate offset included.
+set mode [lindex $argv 0]
+if {$mode ni {"" carry codes}} {
+    puts stderr "linearity: unknown mode '$mode'"
+    exit 1
+}
+set lean [expr {$mode ne ""}]
+set schematics {}
+if {$mode eq "carry"} {
+    set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    lappend schematics $cells
+    lappend bench::includes $cells
+    foreach cell {liltrim_bias liltrim_corr} {
+        lappend schematics [file join $root build xschem $cell.spice]
+    }
+    foreach cell {liltrim_preamp liltrim_latch} {
+        lappend bench::includes [file join $root build xschem $cell.spice]
+    }
+    foreach path [concat $schematics $bench::includes] {
+        if {![file exists $path]} {
+            puts stderr "linearity: no schematic netlist $path"
+            exit 1
+        }
+    }
+}
+
 # Gate lines: every segment and LSB cell in dump, replica off
 proc dump_lines {} {
     set lines {}
@@ -48,7 +77,7 @@ proc corr_lines {segment code} {
 
 # Deck head: extracted core, fixture, correction currents through 0 V sources
 proc deck_head {title} {
-    global env root
+    global env root schematics
     set core "xcore vout vref"
     for {set k 1} {$k <= 15} {incr k} {
         append core " go$k gd$k"
@@ -61,15 +90,25 @@ proc deck_head {title} {
         append core " core_cs$k"
     }
     append core " vb vc vdd 0 liltrim_core"
-    set lines [list "* $title" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
-        ".include [file join $root tb array_fixture.spice]" "vsupply vdd 0 {vdd}" $core \
-        "iinj_main 0 vout 0" "iinj_ref 0 vref 0"]
+    set lines [list "* $title" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+    foreach path $schematics {
+        lappend lines ".include $path"
+    }
+    lappend lines ".include [file join $root tb array_fixture.spice]" "vsupply vdd 0 {vdd}" $core \
+        "iinj_main 0 vout 0" "iinj_ref 0 vref 0"
     set saves "save vout vref vdd"
     for {set k 1} {$k <= 15} {incr k} {
         lappend lines "vcs$k cs$k core_cs$k 0"
         append saves " vcs$k#branch"
     }
-    lappend lines ".control" "set num_threads=1" $saves "op" "let tmp = v(vdd)" "set vv = \$&tmp"
+    lappend lines ".control" "set num_threads=1" $saves
+    if {$::mode eq "codes"} {
+        # the top bench's offset: bit 5 of segment 8's correction source at 0.605 of its mobility
+        foreach device {xmb5a xmb5b xmb5c xmb5d} {
+            lappend lines "alter m.xcorr8.$device.msky130_fd_pr__pfet_01v8 mulu0 = 0.605"
+        }
+    }
+    lappend lines "op" "let tmp = v(vdd)" "set vv = \$&tmp"
     return $lines
 }
 
@@ -103,13 +142,21 @@ for {set k 1} {$k <= 15} {incr k} {
     lappend lines {*}[corr_lines $k 0]
 }
 
-# each segment alone at the trim level, then lifted to its carry by a test current
+# each segment alone at the trim level with its correction at 0 and 63, then lifted to its carry
+# by a test current; vref shows what the segment's current puts under the replica
 for {set k 1} {$k <= 15} {incr k} {
     set lift [expr {max($k - 1, 0.5) * $test_current}]
     lappend lines "alter vgo$k dc = 0" "alter vgd$k dc = \$vv" "op" {*}[bench::reading segment_$k v(vout)] \
-        "alter iinj_main dc = $lift" "op" {*}[bench::reading segment_carry_$k v(vout)] \
-        "alter vgo$k dc = \$vv" "alter vgd$k dc = 0" "op" {*}[bench::reading lift_$k v(vout)] \
-        "alter iinj_main dc = 0"
+        {*}[bench::reading segment_ref_$k v(vref)] {*}[corr_lines $k 63] "op" \
+        {*}[bench::reading segment_full_$k v(vout)] {*}[bench::reading segment_full_cs_$k i(vcs$k)] \
+        {*}[corr_lines $k 0]
+    if {!$lean} {
+        lappend lines "alter iinj_main dc = $lift" "op" {*}[bench::reading segment_carry_$k v(vout)] \
+            "alter vgo$k dc = \$vv" "alter vgd$k dc = 0" "op" {*}[bench::reading lift_$k v(vout)] \
+            "alter iinj_main dc = 0"
+    } else {
+        lappend lines "alter vgo$k dc = \$vv" "alter vgd$k dc = 0"
+    }
 }
 
 # LSB cells on the main ladder, alone and as a section, low and lifted
@@ -117,9 +164,11 @@ for {set j 0} {$j < 6} {incr j} {
     lappend lines "alter vgm$j dc = 0" "alter vga$j dc = \$vv" "op" {*}[bench::reading lsb_main_$j v(vout)] \
         "alter vgm$j dc = \$vv" "alter vga$j dc = 0"
 }
-lappend lines {*}[code_lines 63] "op" {*}[bench::reading lsb_section v(vout)] \
-    "alter iinj_main dc = [expr {14 * $test_current}]" "op" {*}[bench::reading lsb_section_carry v(vout)] \
-    "alter iinj_main dc = 0"
+lappend lines {*}[code_lines 63] "op" {*}[bench::reading lsb_section v(vout)]
+if {!$lean} {
+    lappend lines "alter iinj_main dc = [expr {14 * $test_current}]" "op" \
+        {*}[bench::reading lsb_section_carry v(vout)] "alter iinj_main dc = 0"
+}
 
 # replica: dummy alone, each LSB cell with the dummy, then the whole reference
 lappend lines "alter vrep_n dc = 0" "alter vdump_n dc = \$vv"
@@ -134,14 +183,16 @@ for {set j 0} {$j < 6} {incr j} {
 for {set j 0} {$j < 6} {incr j} {
     lappend lines "alter vgm$j dc = \$vv" "alter vga$j dc = 0"
 }
-lappend lines "op" {*}[bench::reading reference v(vref)]
+lappend lines "op" {*}[bench::reading reference v(vref)] {*}[bench::reading reference_main v(vout)]
 
 # carries with every correction code at mid-scale
-for {set k 1} {$k <= 15} {incr k} {
-    lappend lines {*}[corr_lines $k 32]
-}
-foreach code [bench::carry_codes] {
-    lappend lines {*}[code_lines $code] "op" {*}[bench::reading untrimmed_$code v(vout)]
+if {!$lean} {
+    for {set k 1} {$k <= 15} {incr k} {
+        lappend lines {*}[corr_lines $k 32]
+    }
+    foreach code [bench::carry_codes] {
+        lappend lines {*}[code_lines $code] "op" {*}[bench::reading untrimmed_$code v(vout)]
+    }
 }
 lappend lines ".endc" ".options klu" ".end"
 
@@ -154,9 +205,9 @@ if {[catch {
 }
 
 # Check that every reading is there
-set expected {base_main base_ref inject_main inject_ref lsb_section lsb_section_carry dummy reference}
+set expected {base_main base_ref inject_main inject_ref lsb_section dummy reference reference_main}
 for {set k 1} {$k <= 15} {incr k} {
-    lappend expected corr0_$k segment_$k segment_carry_$k lift_$k
+    lappend expected corr0_$k segment_$k segment_ref_$k segment_full_$k segment_full_cs_$k
     for {set bit 0} {$bit < 6} {incr bit} {
         lappend expected bit_${k}_$bit
     }
@@ -164,8 +215,14 @@ for {set k 1} {$k <= 15} {incr k} {
 for {set j 0} {$j < 6} {incr j} {
     lappend expected lsb_main_$j lsb_replica_$j
 }
-foreach code [bench::carry_codes] {
-    lappend expected untrimmed_$code
+if {!$lean} {
+    lappend expected lsb_section_carry
+    for {set k 1} {$k <= 15} {incr k} {
+        lappend expected segment_carry_$k lift_$k
+    }
+    foreach code [bench::carry_codes] {
+        lappend expected untrimmed_$code
+    }
 }
 foreach name $expected {
     if {![dict exists $array $name]} {
@@ -182,45 +239,81 @@ proc get {name} {
 # Only products of a current and a ladder transfer reach the ports of the extracted
 # core, so the main ladder's inner transfers are taken at their design ratio to its
 # measured output resistance; an inner resistor error then shows in the LSB current,
-# and the replica's transfers follow from the same cells' readings on it.
+# and the replica's transfers follow from the same cells' readings on it. The test
+# current enters at the vout port, so that resistance includes the port's tap, which
+# carries no current in use: each segment's correction transfer is therefore taken from
+# its own readings at codes 0 and 63.
 set output_resistance [expr {([get inject_main] - [get base_main]) / $test_current}]
 set parameters [dict create]
 set currents {}
 set levels {}
 set slopes {}
 set bits {}
+set transfers {}
+set crosses {}
 for {set k 1} {$k <= 15} {incr k} {
     set current [expr {([get segment_$k] - [get base_main]) / $output_resistance}]
-    set carry [expr {([get segment_carry_$k] - [get lift_$k]) / $output_resistance}]
     lappend currents $k $current
     lappend levels $k [get segment_$k]
-    lappend slopes $k [expr {($carry - $current) / ([get segment_carry_$k] - [get segment_$k])}]
-    for {set bit 0} {$bit < 6} {incr bit} {
-        lappend bits [expr {6 * ($k - 1) + $bit}] [expr {[get bit_${k}_$bit] - [get corr0_$k]}]
+    # The lean modes read no slopes: a trim sits at the level where the currents were read,
+    # where a slope moves the model's output by microvolts, and they take no model transfer
+    if {$lean} {
+        lappend slopes $k 0.0
+    } else {
+        set carry [expr {([get segment_carry_$k] - [get lift_$k]) / $output_resistance}]
+        lappend slopes $k [expr {($carry - $current) / ([get segment_carry_$k] - [get segment_$k])}]
     }
+    set correction 0.0
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set bit_current [expr {[get bit_${k}_$bit] - [get corr0_$k]}]
+        lappend bits [expr {6 * ($k - 1) + $bit}] $bit_current
+        set correction [expr {$correction + $bit_current}]
+    }
+    lappend transfers $k [expr {([get segment_full_$k] - [get segment_$k]) / $correction}]
+    lappend crosses $k [expr {([get segment_ref_$k] - [get base_ref]) / $current}]
 }
 set main {}
 set replica {}
 set lsb {}
+set replica_current 0.0
 for {set j 0} {$j < 6} {incr j} {
     set transfer [expr {$output_resistance * pow(2, $j - 5)}]
     set current [expr {([get lsb_main_$j] - [get base_main]) / $transfer}]
     lappend main $j $transfer
     lappend lsb $j $current
     lappend replica $j [expr {([get lsb_replica_$j] - [get dummy]) / $current}]
+    set replica_current [expr {$replica_current + $current}]
 }
-set section [expr {[get lsb_section] - [get base_main]}]
-set section_carry [expr {[get lsb_section_carry] - [get lift_15]}]
+
+# The dummy's current closes the replica on its own reading of the whole reference, so
+# the model's reference equals the transistors' whatever the cells' readings share
+set reference [expr {[get reference] - [get base_ref]}]
+set cells 0.0
+foreach {j transfer} $replica {j current} $lsb {
+    set cells [expr {$cells + $transfer * $current}]
+}
+set dummy_current [expr {($reference - $cells) / [lindex $replica 1]}]
+set replica_current [expr {$replica_current + $dummy_current}]
+
 dict set parameters segment_current $currents
 dict set parameters segment_level $levels
 dict set parameters segment_slope $slopes
 dict set parameters correction_bit $bits
+dict set parameters correction_transfer $transfers
+dict set parameters segment_cross $crosses
 dict set parameters lsb_current $lsb
 dict set parameters lsb_level [get lsb_section]
-dict set parameters lsb_slope [expr {($section_carry / $section - 1) / ([get lsb_section_carry] - [get lsb_section])}]
-dict set parameters dummy_current [expr {([get dummy] - [get base_ref]) / [lindex $replica 1]}]
+if {$lean} {
+    dict set parameters lsb_slope 0.0
+} else {
+    set section [expr {[get lsb_section] - [get base_main]}]
+    set section_carry [expr {[get lsb_section_carry] - [get lift_15]}]
+    dict set parameters lsb_slope [expr {($section_carry / $section - 1) / ([get lsb_section_carry] - [get lsb_section])}]
+}
+dict set parameters dummy_current $dummy_current
 dict set parameters main_transfer $main
 dict set parameters replica_transfer $replica
+dict set parameters replica_cross [expr {([get reference_main] - [get base_main]) / $replica_current}]
 
 # Comparator at this seed and trim level
 puts "linearity: comparator at the trim level [format %.4f [get reference]] V"
@@ -230,11 +323,39 @@ if {[catch {set comparator [bench::comparator $dir [get reference]]} message]} {
 }
 
 # Model trim
+# The transient benches' devices are silent, so the comparison with them takes no noise
+if {$mode eq "codes"} {
+    dict set comparator comparator_noise 0.0
+}
 if {[catch {set model [bench::trim $dir $parameters $comparator $seed]} message]} {
     puts stderr "linearity: $message"
     exit 1
 }
 set codes [dict get $model codes]
+if {$mode eq "codes"} {
+    # find where segment 8 meets the reference between two codes, the point that both searches seek
+    set bits8 [lrange [dict get $parameters correction_bit] 84 95]
+    set main_top [lindex [dict get $parameters main_transfer] end]
+    set previous ""
+    for {set code 0} {$code < 64} {incr code} {
+        set correction 0.0
+        foreach {index current} $bits8 {
+            if {($code >> ($index - 42)) & 1} {
+                set correction [expr {$correction + $current}]
+            }
+        }
+        set segment [dict get $parameters segment_current 8]
+        set difference [expr {$main_top * $segment + [dict get $parameters correction_transfer 8] * $correction
+            + [dict get $parameters replica_cross] * $replica_current
+            - $reference - [dict get $parameters segment_cross 8] * ($segment + $correction)}]
+        if {$previous ne "" && $previous < 0 && $difference >= 0} {
+            puts [format "linearity: segment 8 balances at code %.2f" [expr {$code - $difference / ($difference - $previous)}]]
+        }
+        set previous $difference
+    }
+    puts [format "model_code_8 = %d" [dict get $codes 8]]
+    exit 0
+}
 
 # Carries on transistors with the model's codes
 set lines [deck_head "Liltrim carries with the model's trim codes"]
@@ -253,21 +374,44 @@ if {[catch {
     exit 1
 }
 set transistor_levels(trimmed) [dict create]
-set transistor_levels(untrimmed) [dict create]
 foreach code [bench::carry_codes] {
     if {![dict exists $trimmed trimmed_$code]} {
         puts stderr "linearity: no trimmed reading at code $code"
         exit 1
     }
     dict set transistor_levels(trimmed) $code [dict get $trimmed trimmed_$code]
-    dict set transistor_levels(untrimmed) $code [get untrimmed_$code]
+}
+set dnl(trimmed) [bench::carry_dnl $transistor_levels(trimmed)]
+set model_dnl(trimmed) [bench::carry_dnl [bench::levels [dict get $model transfer trimmed]]]
+
+# Report what the ladders share in trim
+set lsb [dac::lsb [dict get $transistor_levels(trimmed) 0] [dict get $transistor_levels(trimmed) 1023]]
+puts [format "linearity: replica lifts vout by %.4f mV, segment 8 lifts vref by %.4f mV" \
+    [expr {1e3 * ([get reference_main] - [get base_main])}] [expr {1e3 * ([get segment_ref_8] - [get base_ref])}]]
+for {set k 1} {$k <= 15} {incr k} {
+    puts [format "linearity: carry %2d code %2d  trimmed %7.3f  model %7.3f LSB  correction transfer %.2f ohm" \
+        $k [dict get $codes $k] [lindex $dnl(trimmed) $k-1] [lindex $model_dnl(trimmed) $k-1] \
+        [dict get $parameters correction_transfer $k]]
+}
+for {set k 1} {$k <= 15} {incr k} {
+    puts [format "trim_code_%d = %d" $k [dict get $codes $k]]
+}
+puts [format "output_resistance_ohm = %.2f" $output_resistance]
+puts [format "full_scale_v = %.5f" [expr {[dict get $transistor_levels(trimmed) 1023] - [dict get $transistor_levels(trimmed) 0]}]]
+puts [format "replica_lift_lsb = %.4f" [expr {([get reference_main] - [get base_main]) / $lsb}]]
+puts [format "comparator_offset_mv = %.4f" [expr {1e3 * [dict get $comparator comparator_offset]}]]
+puts [format "comparator_noise_uv = %.2f" [expr {1e6 * [dict get $comparator comparator_noise]}]]
+puts [format "dnl_trimmed_lsb = %.4f" [expr {abs([dac::worst $dnl(trimmed)])}]]
+if {$lean} {
+    exit 0
 }
 
-# DNL of transistors and model
-foreach state {trimmed untrimmed} {
-    set dnl($state) [bench::carry_dnl $transistor_levels($state)]
-    set model_dnl($state) [bench::carry_dnl [bench::levels [dict get $model transfer $state]]]
+# Untrimmed carries and the model against the transistors
+foreach code [bench::carry_codes] {
+    dict set transistor_levels(untrimmed) $code [get untrimmed_$code]
 }
+set dnl(untrimmed) [bench::carry_dnl $transistor_levels(untrimmed)]
+set model_dnl(untrimmed) [bench::carry_dnl [bench::levels [dict get $model transfer untrimmed]]]
 set errors {}
 foreach transistor $dnl(trimmed) modelled $model_dnl(trimmed) {
     lappend errors [expr {$modelled - $transistor}]
@@ -305,21 +449,12 @@ foreach {index current} [lrange $step_bits 0 9] {
 
 # Report
 for {set k 1} {$k <= 15} {incr k} {
-    puts [format "linearity: carry %2d code %2d  trimmed %7.3f  model %7.3f  untrimmed %7.3f  model %7.3f LSB" \
-        $k [dict get $codes $k] [lindex $dnl(trimmed) $k-1] [lindex $model_dnl(trimmed) $k-1] \
-        [lindex $dnl(untrimmed) $k-1] [lindex $model_dnl(untrimmed) $k-1]]
-}
-for {set k 1} {$k <= 15} {incr k} {
-    puts [format "trim_code_%d = %d" $k [dict get $codes $k]]
+    puts [format "linearity: carry %2d untrimmed %7.3f  model %7.3f LSB" \
+        $k [lindex $dnl(untrimmed) $k-1] [lindex $model_dnl(untrimmed) $k-1]]
 }
 puts [format "linearity: SFDR spur in bin %d" $spur_bin]
-puts [format "output_resistance_ohm = %.2f" $output_resistance]
-puts [format "full_scale_v = %.5f" [expr {[dict get $transistor_levels(trimmed) 1023] - [dict get $transistor_levels(trimmed) 0]}]]
-puts [format "comparator_offset_mv = %.4f" [expr {1e3 * [dict get $comparator comparator_offset]}]]
-puts [format "comparator_noise_uv = %.2f" [expr {1e6 * [dict get $comparator comparator_noise]}]]
 puts [format "corr_step32_steps = %.4f" [expr {$step32 / $mean_step}]]
 puts [format "model_error_untrimmed_lsb = %.4f" [expr {abs([dac::worst $untrimmed_errors])}]]
 puts [format "dnl_untrimmed_lsb = %.4f" [expr {abs([dac::worst $dnl(untrimmed)])}]]
-puts [format "dnl_trimmed_lsb = %.4f" [expr {abs([dac::worst $dnl(trimmed)])}]]
 puts [format "model_error_lsb = %.4f" [expr {abs([dac::worst $errors])}]]
 puts [format "sfdr_db = %.2f" $sfdr]

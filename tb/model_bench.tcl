@@ -105,10 +105,14 @@ proc bench::comparator_control {level} {
         {*}[bench::reading output_noise onoise_total]]
 }
 
+# Schematic netlists that a configuration's own netlist lacks
+set bench::includes {}
+
 proc bench::comparator_lines {level} {
     global env
     return [list "* Liltrim comparator at one seed" \
         ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
+        {*}[lmap path $bench::includes {string cat ".include " $path}] \
         ".option num_threads=1 sparse" "vdd vdd 0 {vdd}" {*}[bench::comparator_circuit $level] \
         ".control" "set num_threads=1" {*}[bench::comparator_control $level] ".endc" ".end"]
 }

@@ -56,6 +56,13 @@ set trim_level [lindex $replica_levels 5]
 # | 1 to 6  | correction bit state - 1 of every segment alone                     |
 # | 7       | segments at their carry levels, LSB cells on the main ladder        |
 # | 8 to 13 | test current into node state - 8 of both ladders                    |
+# Segment k's level for its slope: its carry, or for segment 1, whose carry lies at the trim
+# level, that of segment 4
+proc carry_level {k} {
+    global unit
+    return [expr {max($k, 4) * 64 * $unit / 32 * 1000.0}]
+}
+
 proc window {state} {
     return "u(v(state) - [expr {$state - 0.5}]) * u([expr {$state + 0.5}] - v(state))"
 }
@@ -65,7 +72,7 @@ set lines [list "* Liltrim yield sample" ".include $env(SIGNOFF_HEADER)" ".inclu
     "bgm gm 0 v = {vdd} * (1 - [window 7])" "bga ga 0 v = {vdd} * [window 7]" \
     "brep_n rep_n 0 v = {vdd} * [window 7]" "bdump_n dump_n 0 v = {vdd} * (1 - [window 7])"]
 for {set k 1} {$k <= 15} {incr k} {
-    set level [expr {$k * 64 * $unit / 32 * 1000.0}]
+    set level [carry_level $k]
     lappend lines "xseg$k seg$k 0 0 vdd cs$k vb vc vdd liltrim_segment" "vseg$k seg$k level$k 0" \
         "blevel$k level$k 0 v = $trim_level + [expr {$level - $trim_level}] * [window 7]" \
         "xcorr$k corr$k 0 k${k}_0 k${k}_1 k${k}_2 k${k}_3 k${k}_4 k${k}_5 vb vdd 0 liltrim_corr" \
@@ -122,11 +129,18 @@ proc get {name} {
     return [dict get $values $name]
 }
 set parameters [dict create]
-foreach name {segment_current segment_level segment_slope correction_bit lsb_current main_transfer replica_transfer} {
+foreach name {segment_current segment_level segment_slope correction_bit correction_transfer segment_cross
+        lsb_current main_transfer replica_transfer} {
     dict set parameters $name {}
 }
+
+# The leaf cells drive separate bench ladders, which share no wiring, so a segment's
+# correction reaches vout through the top node's transfer and neither ladder lifts the other
+set top_transfer [expr {[get main_5] / $test_current}]
 for {set k 1} {$k <= 15} {incr k} {
-    set level [expr {$k * 64 * $unit / 32 * 1000.0}]
+    set level [carry_level $k]
+    dict lappend parameters correction_transfer $k $top_transfer
+    dict lappend parameters segment_cross $k 0.0
     dict lappend parameters segment_current $k [get segment_$k]
     dict lappend parameters segment_level $k $trim_level
     dict lappend parameters segment_slope $k [expr {([get segment_carry_$k] - [get segment_$k]) / ($level - $trim_level)}]
@@ -148,6 +162,7 @@ set top_carry [lindex $main_levels 5]
 dict set parameters lsb_level $trim_level
 dict set parameters lsb_slope [expr {($section_carry / $section - 1) / ($top_carry - $trim_level)}]
 dict set parameters dummy_current [get dummy]
+dict set parameters replica_cross 0.0
 
 # Model trim
 if {[catch {set model [bench::trim $dir $parameters $comparator $seed]} message]} {

@@ -65,6 +65,8 @@ proc write_params {path deviations offset noise seed} {
         puts $handle [format "segment_current %d %.12e" $k [expr {($nominal_units + $deviation) * $unit}]]
         puts $handle "segment_level $k 0.045"
         puts $handle "segment_slope $k -1e-9"
+        puts $handle "correction_transfer $k 1000.0"
+        puts $handle "segment_cross $k 0.0"
         for {set b 0} {$b < 6} {incr b} {
             set index [expr {6 * ($k - 1) + $b}]
             puts $handle [format "correction_bit %d %.12e" $index [expr {$step_current * (1 << $b)}]]
@@ -78,6 +80,7 @@ proc write_params {path deviations offset noise seed} {
     puts $handle "lsb_level 0.049"
     puts $handle "lsb_slope -1e-4"
     puts $handle "dummy_current $dummy"
+    puts $handle "replica_cross 0.0"
     puts $handle [format "comparator_offset %.12e" $offset]
     puts $handle "comparator_noise $noise"
     puts $handle "noise_seed $seed"
