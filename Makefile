@@ -36,12 +36,18 @@ test: build unit-test logic-test signoff plots pending
 unit-test:
 	tclsh tests/all.tcl
 
+# Run the configurations at once, so the small ones fill the cores that the long top runs
+# leave idle, then print each log whole and fail if any run failed.
 signoff: build
-	@for config in $(SIGNOFF_CONFIGS); do \
-	  echo "signoff: $$config"; \
-	  signoff run $$config 2>&1 | tee build/signoff_$$(basename $$config .toml).log; \
-	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
-	done
+	@pids=""; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "signoff: starting $$config"; \
+	  signoff run $$config >build/signoff_$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  echo "signoff: $$config"; cat build/signoff_$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 CROSSING_CORNERS := slow_cold_high_supply,fast_hot_low_supply,slow_res_low,fast_res_high

@@ -22,3 +22,17 @@ $(LAYOUT_GDS): layout/liltrim_core.tcl mk/layout.mk
 layout-image: $(LAYOUT_GDS)
 	@echo "layout: rendering doc/images/liltrim_core.png"
 	@$(PYTHON_EXE) layout/plot_core.py $(LAYOUT_GDS) doc/images/liltrim_core.png
+
+# Resistive extraction in the kit's high-resistance style and the major-carry row at slow, outside CI
+RC_HIGH_DIR := build/rc_high
+
+.PHONY: core-rc-high
+core-rc-high: $(LAYOUT_GDS) netlists
+	@mkdir -p $(RC_HIGH_DIR) && rm -f $(RC_HIGH_DIR)/liltrim_core.spice
+	@echo "core-rc-high: extracting liltrim_core with the high-resistance style"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract_high.tcl \
+	    </dev/null >$(RC_HIGH_DIR)/magic.log 2>&1 || true
+	@grep -q "extract_high: wrote $(RC_HIGH_DIR)/liltrim_core.spice" $(RC_HIGH_DIR)/magic.log \
+	    || { echo "core-rc-high: Magic failed, see $(RC_HIGH_DIR)/magic.log"; exit 1; }
+	set -o pipefail; signoff sim tb/core_rc_high.toml linearity --corner slow --samples 0 \
+	    --out $(RC_HIGH_DIR)/sim 2>&1 | tee $(RC_HIGH_DIR)/linearity.log
