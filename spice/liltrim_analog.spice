@@ -71,7 +71,8 @@ xbias ibias vb vc vdd vss liltrim_bias
 xpre vout vref swap cmp_en vb pre_p pre_n vdd vss liltrim_preamp
 xlatch pre_p pre_n clkb cmp_en cmp vdd vss liltrim_latch
 
-* wire estimates until the core is drawn: clock spine, switch gates, route gates
+* wire estimates for the routes outside the drawn core: the latch's clock spine, the drivers' lines to
+* the core's switch and route gates, and vref to the comparator; the core's own gate bars are in its extraction
 cw_clkb clkb vss 200f
 cw_go1 go1 vss 15f
 cw_gd1 gd1 vss 15f

@@ -20,8 +20,9 @@ In the CI run of commit b0b9b91 every sample passed:
 
 The worst of fifteen carries is a maximum, so its upper tail was fitted with a Gumbel distribution of the same
 mean and sigma (scale 0.039 and 0.042 LSB). The fit puts the die yield near 99.96%, and the chance that nine
-dice all pass near 99.7%. It does not rest on the samples alone: 400 passing samples bound the failure rate
-below 0.75% at 95% confidence, no tighter. The fit's prediction for the largest of 200 samples (about 0.41 LSB)
+dice all pass near 99.7%. It does not rest on the samples alone. Both temperature ends draw the same 200 seeds, so
+the 400 samples are 200 dice, each measured at -40 C and at 105 C, and 200 passing dice bound the failure rate
+below 1.5% at 95% confidence, no tighter. The fit's prediction for the largest of 200 samples (about 0.41 LSB)
 agrees with the two worst samples seen.
 
 The model leaves out the residue of settling at the strobe (budget 0.02 LSB) and the latch's own offset, which the
