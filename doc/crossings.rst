@@ -29,9 +29,9 @@ Results
 row                     limit       slow cold    fast hot     slow         fast         status
                                     high supply  low supply   res low      res high
 ======================= =========== ============ ============ ============ ============ =========
-preamp_gain             >= 12       17.48        16.82        16.94        17.75        met
-preamp_tau (ns)         <= 7        3.73         6.00         3.87         5.87         met
-comparator_noise (uV)   <= 50       33.4         41.1         35.2         39.7         met
+preamp_gain             >= 12       14.12        16.97        13.92        17.84        met
+preamp_tau (ns)         <= 7        5.22         6.27         5.16         6.48         met
+comparator_noise (uV)   <= 50       44.7         42.1         45.2         41.6         met
 comparator_memory (mV)  <= 0.02     0.0032       0.0054       0.0020       0.0089       met
 top_segment_current     <= 0.15     0.016        0.087        0.014        0.117        met
 (LSB, worst of two
@@ -42,6 +42,11 @@ full_fall_settling (ns) <= 40       16.5         24.2         17.5         23.9 
 full_rise_settling (ns) <= 40       16.9         70.4         24.9         36.9         missed
 settling (ns)           <= 40       60.8         9.3          2.7          6.0          see below
 ======================= =========== ============ ============ ============ ============ =========
+
+The preamplifier rows come from the preamplifier as redesigned for its decision noise, run at -40 C and 105 C at
+each crossing, and give the worse of the two. The noise is the decision noise with the ladders' 1 kOhm and 2 pF
+at the inputs (doc/notes/comparator_noise.rst). The comparator's memory at the crossings was not run again after
+that change.
 
 The step bench figures in this table come from the bench at ngspice's default reltol. At slow_cold_high_supply
 the 511 to 512 step read 60.8 ns because the retiming flip-flop of segment 8's driver lost its state at the
@@ -79,4 +84,5 @@ serial_readout (bits)   0           0            0            0            0    
 
 Every row of these benches holds at the four crossings. The yield bench ran one sample at each crossing's own
 temperature. The comparator's noise estimate, with the 1 kOhm ladder resistance at its inputs, reads 44.7 to
-54.0 uV there, and the model takes it as the noise of every decision.
+54.0 uV there, and the model takes it as the noise of every decision. These benches ran before the comparator's
+noise redesign and before the model gained the ladders' cross terms, and were not run again at the crossings.

@@ -7,6 +7,11 @@ takes 37.5 uA of the 100 uA per side, so the loads drop about 0.7 V while the ga
 A MIM capacitor of 5.2 by 5.2 um across the outputs, mirrored, sets with the pair and the latch the time constant
 and the noise bandwidth.
 
+These are the sizes that this note was written for. The preamplifier was later scaled by 1.25 at the same current
+times resistance (40 bias units, 500/0.5 um pair, 9.2 kOhm loads, 30/8 um sinks), with wider swap switches and
+gate capacitors in place of the MIM, to bring its decision noise under 50 uV (doc/notes/comparator_noise.rst). The
+load drop and the pair's headroom are unchanged by that scaling; the figures below were not run again.
+
 Cause
 -----
 
