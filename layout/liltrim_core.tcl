@@ -58,6 +58,15 @@ proc ntap {x1 y1 x2 y2} {
     rect viali [expr {$x1 + 0.165}] [expr {$y1 + 0.2}] [expr {$x2 - 0.165}] [expr {$y2 - 0.2}]
 }
 
+# Paint a substrate tap with its contacts up to metal1
+proc ptap {x1 y1 x2 y2} {
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    rect psubdiffcont [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect viali [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+
 # Generate the kit devices
 proc fet {type w l nf} {
     magic::gencell_makecell sky130::$type w $w l $l nf $nf guard 0
@@ -83,6 +92,43 @@ set rows {
 }
 set pitch 22.4
 set edge 350.5
+
+# Cell positions in the switch strip: segments at the sides, the LSB cells above their ladder nodes
+set cells {}
+for {set k 1} {$k <= 8} {incr k} {lappend cells $k [expr {-134.0 - 9 * ($k - 1)}]}
+for {set k 9} {$k <= 15} {incr k} {lappend cells $k [expr {116.0 + 9 * ($k - 9)}]}
+lappend cells m -122.0
+for {set j 0} {$j <= 5} {incr j} {lappend cells l$j [expr {-105.0 + 42 * $j}]}
+
+# Check every cell's unit centroid before drawing
+puts "liltrim_core: unit centroids (x, y) and rms distance in um"
+set moments {}
+foreach {y row} $rows {
+    set count [llength $row]
+    for {set i 0} {$i < $count} {incr i} {
+        set token [lindex $row $i]
+        if {$token eq "d"} continue
+        set x [expr {(-($count - 1) / 2.0 + $i) * $pitch}]
+        set weight [expr {$token eq "q" ? 0.25 : 1.0}]
+        set name [expr {$token eq "q" ? "m" : $token}]
+        if {![dict exists $moments $name]} {dict set moments $name {0 0 0 0}}
+        lassign [dict get $moments $name] w sx sy sr
+        dict set moments $name [list [expr {$w + $weight}] [expr {$sx + $weight * $x}] [expr {$sy + $weight * $y}] \
+            [expr {$sr + $weight * ($x * $x + $y * $y)}]]
+    }
+}
+set off {}
+foreach name [lsort -dictionary [dict keys $moments]] {
+    lassign [dict get $moments $name] w sx sy sr
+    set cx [expr {abs($sx) < 1e-6 ? 0.0 : $sx / $w}]
+    set cy [expr {abs($sy) < 1e-6 ? 0.0 : $sy / $w}]
+    puts [format "liltrim_core:   %-5s %7.3f %7.3f %5.0f" $name $cx $cy [expr {sqrt($sr / $w)}]]
+    if {abs($cx) > 0.001 || abs($cy) > 0.001} {lappend off $name}
+}
+if {[llength $off]} {
+    puts "liltrim_core: centroid off zero for $off, nothing written"
+    error "centroid check failed"
+}
 
 # Find the channel track of a current source net above its row
 proc track {token y} {
@@ -133,7 +179,7 @@ foreach {y row} $rows {
         rect metal2 [expr {$x - 0.25}] [expr {$y + 0.7}] [expr {$x + 0.25}] [expr {$ty + 0.25}]
         via via2 $x $ty
         rect metal1 [expr {$x - 0.5}] [expr {$y + 5.3}] [expr {$x + 0.5}] [expr {$y + 6.0}]
-        dict set nets $token 1
+        dict lappend nets [expr {$token eq "q" ? "m" : $token}] $x
     }
 
     # Row rails: vdd in metal2 and metal3, vb in metal1, taps at both ends
@@ -153,52 +199,37 @@ foreach {y row} $rows {
     ntap [expr {-$edge + 0.7}] [expr {$y + 6.45}] [expr {$edge - 0.7}] [expr {$y + 7.05}]
     rect metal1 [expr {$edge - 1.4}] [expr {$y - 4.5}] [expr {$edge - 0.8}] [expr {$y + 7.05}]
 
-    # Channel tracks, one per current source net present in the row
-    foreach token [dict keys $nets] {
+    # Channel tracks, each from its net's outermost unit to its trunk
+    foreach {token xs} $nets {
         set ty [track $token $y]
-        rect metal3 [expr {$left - 11}] [expr {$ty - 0.25}] [expr {$right + 11}] [expr {$ty + 0.25}]
+        lappend xs [dict get $cells $token]
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {$ty - 0.25}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] [expr {$ty + 0.25}]
     }
 }
 
 # Array well, vdd and vb spines
-rect nwell -$edge -60.6 $edge 62.6
+rect nwell -$edge -64.0 $edge 64.0
 rect metal4 [expr {-$edge - 5.5}] -60 [expr {-$edge - 1.5}] 60
 rect metal4 [expr {$edge + 1.5}] -60 [expr {$edge + 5.5}] 60
 rect metal2 [expr {-$edge - 10.5}] -49.5 [expr {-$edge - 9.5}] 61.5
 pin vdd metal4 [expr {-$edge - 5.5}] -60 [expr {-$edge - 1.5}] 60
+pin vdd metal4 [expr {$edge + 1.5}] -60 [expr {$edge + 5.5}] 60
 pin vb metal2 [expr {-$edge - 10.5}] -49.5 [expr {-$edge - 9.5}] 61.5
 
 # Switch strip: cascode and switches of each segment, LSB cell and the dummy cell
 puts "liltrim_core: drawing the switch strip"
-set ymc -68.0
+set ymc -71.0
 set ysw [expr {$ymc - 10.4}]
 set yvout [expr {$ysw - 6.5}]
 set ydump [expr {$ysw - 8.65}]
 set ydrop [expr {$ysw - 11.0}]
-set yr -113.0
-set ytrack {me -97.0 mo -96.0 re -95.0 ro -94.0 gnd -92.0}
-
-# Cell positions: segments at the sides, the LSB cells above their ladder nodes
-set cells {}
-for {set k 1} {$k <= 8} {incr k} {lappend cells $k [expr {-134.0 - 9 * ($k - 1)}]}
-for {set k 9} {$k <= 15} {incr k} {lappend cells $k [expr {116.0 + 9 * ($k - 9)}]}
-lappend cells m -122.0
-for {set j 0} {$j <= 5} {incr j} {lappend cells l$j [expr {-105.0 + 42 * $j}]}
+set outputs {}
 
 # Drop a switch output onto a bus
 proc drop {x ybus} {
     rect metal2 [expr {$x - 0.2}] [expr {$::ysw - 2.3}] [expr {$x + 0.2}] [expr {$ybus - 0.3}]
     via via2 $x $ybus
-}
-
-# Route an output down to a ladder track: metal2 past the buses, then metal4 in a gap between resistors
-proc ladder_drop {x gap track} {
-    rect metal2 [expr {$x - 0.2}] [expr {$::ysw - 2.3}] [expr {$x + 0.2}] $::ydrop
-    stack $x $::ydrop 2 4
-    rect metal4 [expr {min($x, $gap) - 0.3}] [expr {$::ydrop - 0.3}] [expr {max($x, $gap) + 0.3}] [expr {$::ydrop + 0.3}]
-    set ty [dict get $::ytrack $track]
-    rect metal4 [expr {$gap - 0.3}] [expr {$ty - 0.3}] [expr {$gap + 0.3}] $::ydrop
-    stack $gap $ty 2 4
 }
 
 # Bring the gate of a one-finger switch up to a metal3 line
@@ -265,7 +296,7 @@ foreach {name cx} $cells {
         foreach s {1.32 3.32} {via via1 [expr {$cx + $s}] [expr {$ysw - 2.3}] 0.26 2.4}
         gate_line [expr {$cx + 1.0}] [expr {$ysw + 4.8}]
         gate_line [expr {$cx + 3.0}] [expr {$ysw + 5.6}]
-        ladder_drop [expr {$cx + 1.32}] [expr {7 * ceil(($cx + 1.32) / 7)}] re
+        lappend outputs m [expr {$cx + 1.32}] r0
         drop [expr {$cx + 3.32}] $ydump
         set tapx [expr {$cx - 1.6}]
         rect nwell [expr {$cx - 2.05}] [expr {$ysw - 4.6}] [expr {$cx + 3.85}] [expr {$mc + 5.6}]
@@ -288,11 +319,9 @@ foreach {name cx} $cells {
         gate_line [expr {$cx + 3.0}] [expr {$ysw + 5.6}]
         if {$j == 5} {
             drop [expr {$cx - 2.68}] $yvout
-            ladder_drop [expr {$cx + 1.32}] [expr {7 * ceil(($cx + 1.32) / 7)}] ro
+            lappend outputs l$j [expr {$cx + 1.32}] r$j
         } else {
-            set parity [expr {$j % 2 ? "o" : "e"}]
-            ladder_drop [expr {$cx - 2.68}] [expr {7 * floor(($cx - 2.68) / 7)}] m$parity
-            ladder_drop [expr {$cx + 1.32}] [expr {7 * ceil(($cx + 1.32) / 7)}] r$parity
+            lappend outputs l$j [expr {$cx - 2.68}] m$j l$j [expr {$cx + 1.32}] r$j
         }
         drop [expr {$cx + 3.32}] $ydump
         set tapx [expr {$cx - 4.1}]
@@ -311,110 +340,196 @@ pin rep_n metal3 -125 [expr {$ysw + 4.6}] -124 [expr {$ysw + 5.0}]
 pin dump_n metal3 -125 [expr {$ysw + 5.4}] -124 [expr {$ysw + 5.8}]
 rect metal3 -205 [expr {$yvout - 0.5}] 175 [expr {$yvout + 0.5}]
 rect metal3 -205 [expr {$ydump - 0.75}] 206.5 [expr {$ydump + 0.75}]
-pin vout metal3 -205 [expr {$yvout - 0.5}] -203 [expr {$yvout + 0.5}]
 
-# Ladder row: main ladder in odd slots, replica in even slots, a dummy at each end.
-# Each entry: top net, bottom net; a bottom net in capitals is strapped up to its track.
+# Ladder row: main and replica resistors in ABBA order with a dummy at each end. Each ladder entry is
+# a resistor's top net and bottom net; a bottom net in capitals is strapped up to its node track, and
+# the other bottom nets join their pair below the row.
+puts "liltrim_core: drawing the ladder row"
 set ladder {
     gnd e0 n0 e0 n0 s0 gnd s0 n1 N0 n1 s1 gnd s1 n2 N1 n2 s2 gnd s2 n3 N2 n3 s3 gnd s3
     n4 N3 n4 s4 gnd s4 n5 N4 n5 s5 gnd s5 n5 e5 gnd e5
 }
+set yr [expr {$ydrop - 23.6}]
+set yhead [expr {$yr + 13.58}]
+set ynode [dict create main [expr {$yr + 17.8}] replica [expr {$yr + 20.3}]]
+set ymid {adjacent -15.9 straddling -17.7}
+set bus [list -157.5 [expr {$yr - 14.5}] 157.5 [expr {$yr + 15.0}]]
 set rpitch 7.0
-proc slot_x {s} {expr {($s - 21.5) * $::rpitch}}
 
-# Track of a ladder net: even and odd nodes alternate between two tracks
-proc node_track {ladder net} {
-    if {$net eq "gnd"} {return gnd}
-    set n [string index $net 1]
-    return [expr {$ladder eq "main" ? "m" : "r"}][expr {$n % 2 ? "o" : "e"}]
+# Order the slots. Twenty-one resistors a ladder at one pitch cannot share a centroid, so a dummy
+# splits the pair at position 9 (S2B), which brings both centroids together.
+set slots d
+for {set i 0} {$i < 21} {incr i} {
+    set pair [expr {$i % 2 ? {replica main} : {main replica}}]
+    lappend slots "[lindex $pair 0] $i"
+    if {$i == 9} {lappend slots d}
+    lappend slots "[lindex $pair 1] $i"
+}
+lappend slots d
+set centre [expr {([llength $slots] - 1) / 2.0}]
+
+# Check the ladder centroids
+set sums {main 0.0 replica 0.0}
+for {set k 0} {$k < [llength $slots]} {incr k} {
+    set name [lindex $slots $k 0]
+    if {$name ne "d"} {dict set sums $name [expr {[dict get $sums $name] + ($k - $centre) * $rpitch}]}
+}
+puts [format "liltrim_core: ladder centroids main %.3f um, replica %.3f um" \
+    [expr {[dict get $sums main] / 21}] [expr {[dict get $sums replica] / 21}]]
+if {abs([dict get $sums main] - [dict get $sums replica]) > 0.001} {
+    error "liltrim_core: ladder centroids differ"
 }
 
-puts "liltrim_core: drawing the ladder row"
+# Take a head down to the return bus through via arrays
+proc return_stack {x} {
+    foreach type {via1 via2 via3} {via $type $x $::yhead 5.2 1.5}
+}
+
+# Run a metal2 stub from a head to its node track
+proc node_stub {x yhead ty} {
+    via via1 $x $yhead 2.0 1.5
+    rect metal2 [expr {$x - 1.0}] $yhead [expr {$x + 1.0}] [expr {$ty + 1.0}]
+    via via2 $x $ty 1.6 1.6
+}
+
+# Place the resistors and wire their heads
 set spans {}
-for {set s 0} {$s < 44} {incr s} {
-    set x [slot_x $s]
+set landings {}
+for {set k 0} {$k < [llength $slots]} {incr k} {
+    set x [expr {($k - $centre) * $rpitch}]
+    lassign [lindex $slots $k] name i
     place $resistor $x $yr
-    if {$s == 0 || $s == 43} {
-        set top gnd
-        set bottom GND
-        set ladder_name main
-    } else {
-        set i [expr {($s - 1) / 2}]
-        set ladder_name [expr {$s % 2 ? "main" : "replica"}]
-        set top [lindex $ladder [expr {2 * $i}]]
-        set bottom [lindex $ladder [expr {2 * $i + 1}]]
+    if {$name eq "d"} {
+        return_stack $x
+        via via1 [expr {$x - 1.6}] [expr {$yr - 13.58}] 2.0 1.5
+        rect metal2 [expr {$x - 2.6}] [expr {$yr - 13.58}] [expr {$x - 0.6}] $yhead
+        continue
     }
-
-    # Join the top head to its track with a metal1 stub
-    set ty [dict get $ytrack [node_track $ladder_name $top]]
-    rect metal1 [expr {$x - 0.3}] [expr {$yr + 14.5}] [expr {$x + 0.3}] [expr {$ty + 0.25}]
-    via via1 $x $ty
-    dict lappend spans $ladder_name/$top $x
-
-    # Strap the bottom head up in metal3, or join it to its local mid track
+    set top [lindex $ladder [expr {2 * $i}]]
+    set bottom [lindex $ladder [expr {2 * $i + 1}]]
+    set ty [dict get $ynode $name]
+    if {$top eq "gnd"} {
+        return_stack $x
+    } else {
+        node_stub [expr {$x + 1.6}] $yhead $ty
+        dict lappend spans $name/$top [expr {$x + 1.6}]
+        if {$i % 3 == 2 && $i < 20} {dict set landings $name/$top [expr {$x + 1.6}]}
+    }
     if {[string is upper [string index $bottom 0]]} {
-        set net [string tolower $bottom]
-        set ty [dict get $ytrack [node_track $ladder_name $net]]
-        stack $x [expr {$yr - 13.6}] 1 3 0.6 0.6
-        rect metal3 [expr {$x - 0.5}] [expr {$yr - 14.1}] [expr {$x + 0.5}] [expr {$ty + 0.3}]
-        via via2 $x $ty
-        dict lappend spans $ladder_name/$net $x
+        node_stub [expr {$x - 1.6}] [expr {$yr - 13.58}] $ty
+        dict lappend spans $name/[string tolower $bottom] [expr {$x - 1.6}]
     } else {
-        set ty [expr {$ladder_name eq "main" ? $yr - 16.0 : $yr - 17.0}]
-        rect metal1 [expr {$x - 0.3}] [expr {$ty - 0.25}] [expr {$x + 0.3}] [expr {$yr - 14.5}]
-        via via1 $x $ty
-        dict lappend spans $ladder_name/$bottom $x
+        dict lappend spans $name/$bottom $x
     }
 }
 
-# Draw each net's track segment over the span of its heads and landings
-dict lappend spans replica/n0 -119.0
-dict lappend spans replica/n5 147.0
-dict lappend spans main/n5 84.0
-dict lappend spans main/gnd 206.0
+# Join the shunts' lower heads, pairs that straddle on the lower bar
 foreach {key xs} $spans {
-    lassign [split $key /] ladder_name net
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
-    switch -glob $net {
-        gnd {rect metal2 $x1 [expr {$yr + 20.0}] $x2 [expr {$yr + 22.0}]}
-        n* {
-            set ty [dict get $ytrack [node_track $ladder_name $net]]
-            rect metal2 $x1 [expr {$ty - 0.25}] $x2 [expr {$ty + 0.25}]
+    if {![string match {*/[es]*} $key]} continue
+    lassign [lsort -real $xs] x1 x2
+    set level [expr {$yr + [dict get $ymid [expr {$x2 - $x1 < 1.5 * $rpitch ? "adjacent" : "straddling"}]]}]
+    foreach x $xs {rect metal1 [expr {$x - 1.0}] [expr {$level - 0.5}] [expr {$x + 1.0}] [expr {$yr - 13.0}]}
+    rect metal1 [expr {$x1 - 1.0}] [expr {$level - 0.5}] [expr {$x2 + 1.0}] [expr {$level + 0.5}]
+}
+
+# Land each source on its node track at the shunt head. An LSB cell's two outputs can land in the
+# opposite order to their switches, so their jogs take two levels and the upper one must clear the other.
+set upper $ydrop
+set lower [expr {$ydrop - 1.0}]
+proc clear {x a b} {expr {$x < min($a, $b) - 0.9 || $x > max($a, $b) + 0.9}}
+proc land {x level target ty metal2} {
+    if {$metal2} {
+        rect metal2 [expr {$x - 0.2}] [expr {$::ysw - 2.3}] [expr {$x + 0.2}] $level
+        stack $x $level 2 4
+    }
+    rect metal4 [expr {min($x, $target) - 0.3}] [expr {$level - 0.3}] [expr {max($x, $target) + 0.3}] [expr {$level + 0.3}]
+    rect metal4 [expr {$target - 0.5}] $ty [expr {$target + 0.5}] [expr {$level + 0.3}]
+    via via3 $target $ty 1.6 1.6
+}
+set vlink 110.0
+set groups {}
+foreach {cell x net} $outputs {dict lappend groups $cell [list $x $net 1]}
+dict lappend groups l5 [list $vlink m5 0]
+dict for {cell drops} $groups {
+    set plan {}
+    foreach drop $drops {
+        lassign $drop x net metal2
+        set name [expr {[string index $net 0] eq "m" ? "main" : "replica"}]
+        set key $name/n[string index $net 1]
+        set target [expr {$cell eq "m" ? $x : [dict get $landings $key]}]
+        dict lappend spans $key $target
+        lappend plan [list $x $target [dict get $ynode $name] $metal2]
+    }
+    set levels $upper
+    if {[llength $plan] == 2} {
+        lassign $plan a b
+        if {[clear [lindex $a 1] [lindex $b 0] [lindex $b 1]]} {
+            set levels [list $upper $lower]
+        } elseif {[clear [lindex $b 1] [lindex $a 0] [lindex $a 1]]} {
+            set levels [list $lower $upper]
+        } else {
+            error "liltrim_core: the landings of $cell cross"
         }
-        default {
-            set ty [expr {$ladder_name eq "main" ? $yr - 16.0 : $yr - 17.0}]
-            rect metal2 $x1 [expr {$ty - 0.25}] $x2 [expr {$ty + 0.25}]
-        }
+    }
+    foreach drop $plan level $levels {
+        lassign $drop x target ty metal2
+        land $x $level $target $ty $metal2
     }
 }
 
-# Join the vout bus to the main ladder's top node
-via via3 84.0 $yvout 0.4 0.4
-rect metal4 83.7 [expr {[dict get $ytrack mo] - 0.3}] 84.3 $yvout
-stack 84.0 [dict get $ytrack mo] 2 4
+# Node tracks over their heads and landings
+foreach {key xs} $spans {
+    lassign [split $key /] name net
+    if {![string match n* $net]} continue
+    set ty [dict get $ynode $name]
+    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 1.0}] [expr {$ty - 1.0}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 1.0}] [expr {$ty + 1.0}]
+}
 
-# Join the replica's top node to the MIM capacitor's top plate
-place $mim 178.0 -109.0
-stack 147.0 [dict get $ytrack ro] 2 4
-rect metal4 146.7 -94.3 165.0 -93.7
-pin vref metal4 146.7 -94.3 148.0 -93.7
+# Bring the vout bus down to the main top node
+via via3 $vlink $yvout 0.8 0.34
+rect metal4 [expr {$vlink - 0.5}] [expr {$lower - 0.3}] [expr {$vlink + 0.5}] [expr {$yvout + 0.3}]
 
-# Star point: the ladder returns, dump bus, MIM bottom plate and substrate tie meet here and nowhere else
-set star {200.0 -93.0 206.0 -91.0}
-rect metal2 {*}$star
-via via2 203.0 -92.0 5.0 1.4
-rect metal4 201.0 -93.0 205.0 [expr {$ydump + 0.75}]
-via via3 203.0 -92.0 3.6 1.4
-via via3 203.0 $ydump 3.6 1.2
-rect metal3 194.0 -101.0 206.5 -91.0
-rect psubdiff 201.0 -97.0 205.0 -95.5
-rect locali 201.0 -97.0 205.0 -95.5
-rect psubdiffcont 201.3 -96.8 204.7 -95.7
-rect viali 201.3 -96.8 204.7 -95.7
-rect metal1 201.0 -97.0 205.0 -91.0
-via via1 203.0 -92.0 3.6 1.4
-pin vss metal2 {*}$star
+# Output taps at the top nodes' landings, vref on to the MIM
+set xout [dict get $landings main/n5]
+set xref [dict get $landings replica/n5]
+set ymain [dict get $ynode main]
+set yrep [dict get $ynode replica]
+rect metal3 [expr {$xout - 0.8}] [expr {$ymain - 1.9}] [expr {$xout + 0.8}] [expr {$ymain - 1.0}]
+pin vout metal3 [expr {$xout - 0.8}] [expr {$ymain - 1.9}] [expr {$xout + 0.8}] [expr {$ymain - 1.0}]
+rect metal3 [expr {$xref - 0.8}] [expr {$yrep + 1.0}] [expr {$xref + 0.8}] [expr {$yrep + 1.9}]
+pin vref metal3 [expr {$xref - 0.8}] [expr {$yrep + 1.0}] [expr {$xref + 0.8}] [expr {$yrep + 1.4}]
+place $mim 180.0 $yr
+rect metal3 [expr {$xref - 0.8}] [expr {$yrep + 1.4}] 171.0 [expr {$yrep + 1.9}]
+via via3 170.5 [expr {$yrep + 1.65}] 0.6 0.34
+rect metal4 170.0 [expr {$yr + 15.0}] 171.0 [expr {$yrep + 1.9}]
+
+# Return bus over the whole row
+rect metal3 {*}$bus
+rect metal4 {*}$bus
+
+# Substrate ring, with the MIM's bottom plate
+set ring [list -158.4 [expr {$yr - 19.6}] 158.4 [expr {$yr + 16.1}]]
+lassign $ring x1 y1 x2 y2
+ptap $x1 $y1 $x2 [expr {$y1 + 0.8}]
+ptap $x1 [expr {$y2 - 0.8}] $x2 $y2
+ptap $x1 $y1 [expr {$x1 + 0.8}] $y2
+ptap [expr {$x2 - 0.8}] $y1 $x2 $y2
+rect metal1 $x2 [expr {$yr - 0.5}] 161.2 [expr {$yr + 0.5}]
+stack 160.8 $yr 1 3 0.6 0.6
+rect metal3 160.4 [expr {$yr - 0.5}] 163.6 [expr {$yr + 0.5}]
+
+# Star point: the ladder return, the dump bus, the substrate ring and through it the MIM's bottom plate
+# meet at the middle of the row and nowhere else
+set ystar [expr {[lindex $bus 3] + 1.4}]
+rect metal3 -2.0 [lindex $bus 3] 2.0 $ystar
+rect metal4 -2.0 [lindex $bus 3] 2.0 [expr {$ydump + 0.7}]
+via via3 0.0 $ydump 3.6 1.2
+via via3 0.0 [expr {([lindex $bus 1] + [lindex $bus 3]) / 2}] 3.6 [expr {[lindex $bus 3] - [lindex $bus 1] - 1.0}]
+stack 0.0 [expr {$y2 - 0.4}] 1 3
+pin vss metal4 -2.0 [lindex $bus 3] 2.0 $ystar
+puts [format "liltrim_core: return bus %.1f by %.1f um, star at x 0" \
+    [expr {[lindex $bus 2] - [lindex $bus 0]}] [expr {[lindex $bus 3] - [lindex $bus 1]}]]
 
 # Write the layout
 select top cell

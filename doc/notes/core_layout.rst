@@ -12,27 +12,31 @@ Floorplan
 ---------
 
 From top to bottom the core holds five rows of unit sources, a strip with the cascodes and switches, the vout and
-dump buses, and the ladder row with the MIM capacitor and the star point at its right end. The Magic bounding box
-is 717 by 206.6 um (0.148 mm2), and LVS reports 148,096 um2.
+dump buses, and the ladder row. The ladder row carries its node tracks above it and the ladder return bus over
+it, and a substrate tap ring surrounds it. The MIM capacitor stands to the right of the row, and the star point
+lies at the middle of the row. The Magic bounding box is 717 by 211.9 um (0.152 mm2), and LVS reports
+152,022 um2.
 
-The unit sources share one n-well on vdd. Each row has a vdd rail in metal2 and metal3 under its sources, fed from
-metal4 spines at both ends of the array, and a vb line in metal1 along its gates. Above each row, a channel carries
-one metal3 track for each current source net in that row, and each unit's drain rises to its track in metal2. A
-metal4 trunk per segment, LSB cell and dummy cell comes down from the channels to the cascode's source in the
-strip, where the segment's trunk is labelled cs1 to cs15 for the correction sources. Every channel also holds an
-n-tap strip, so no p-diffusion lies more than 15 um from a tap.
+The unit sources share one n-well on vdd, which reaches 4 um past the diffusion of the top and bottom rows so that
+no unit sits at a well edge. The dummy units at the row ends keep the real units clear of the left and right
+edges. Each row has a vdd rail in metal2 and metal3 under its sources, fed from metal4 spines at both ends of the
+array, and a vb line in metal1 along its gates. Above each row, a channel carries one metal3 track for each current
+source net in that row, and each unit's drain rises to its track in metal2. A track runs only from its net's
+outermost unit in that row to the net's trunk. A metal4 trunk per segment, LSB cell and dummy cell comes down from
+the channels to the cascode's source in the strip, where the segment's trunk is labelled cs1 to cs15 for the
+correction sources. Every channel also holds an n-tap strip, so no p-diffusion lies more than 15 um from a tap.
 
 Each cascode and its switches share an n-well on their own cs net, tied by a tap to the cascode's source, as in
 the leaf schematics. The segment cells sit at both ends of the strip at a 9 um pitch. LSB cell j sits above the
-ladder nodes m<j> and r<j>, and the dummy cell above r0, so their outputs drop straight down to the ladder.
+ladder nodes m<j> and r<j>, and the dummy cell above r0, so their outputs drop almost straight down to the ladder.
 
 ======== ============================================================================
 layer    use
 ======== ============================================================================
-metal1   gate bars, vb and vc lines, tap straps, stubs from the resistor heads
-metal2   source and drain bars inside each unit, drain risers, ladder tracks
-metal3   channel tracks, vdd rails, vout and dump buses, rep_n and dump_n lines
-metal4   cs trunks, vdd spines, drops to the ladder, vref to the MIM top plate
+metal1   gate bars, vb and vc lines, tap straps, joins of the shunt resistors' lower heads, substrate ring
+metal2   source and drain bars inside each unit, drain risers, head stubs and straps of the ladder
+metal3   channel tracks, vdd rails, vout and dump buses, ladder node tracks, output taps, return bus
+metal4   cs trunks, vdd spines, drops to the ladder, return bus, dump link to the star
 ======== ============================================================================
 
 Unit placement
@@ -52,6 +56,9 @@ The LSB row holds 31 slots. The quarter unit of the dummy cell sits in the centr
 dummy cell take two mirrored pairs of slots, so their first-order error is zero as well. A dummy unit closes the
 row at both ends. The placement is the table ``rows`` in the script. Slots are counted from the centre of each
 row, and the centroid is taken over the unit centres (the quarter unit counts a quarter).
+
+The script prints every cell's centroid and rms distance before it draws anything, and it stops without writing
+the GDS if any centroid is off zero. A unit wired to the wrong segment in ``rows`` therefore fails the build.
 
 ===== =========== =========== ================== =========== =========== ============= ===========
 cell  row +2      row +1      LSB row            row -1      row -2      centroid (um) rms (um)
@@ -83,24 +90,62 @@ dummy                         -14 -1 +0 +1 +14                           0, 0   
 Ladder row
 ----------
 
-The 42 ladder resistors (res_high_po_5p73, 5.73 by 25.16 um) stand in one row at a 7 um pitch, the main ladder in
-the odd slots and the replica in the even slots, with a dummy resistor at each end whose heads both sit on the
-ladder return. Both ladders run in the same order: E0B, E0A, S0A, S0B, RR0, S1A, S1B, RR1 and so on to E5A and
-E5B. Each 2R shunt is its two resistors joined at their lower heads. The node tracks run above the row in metal2,
-with even and odd nodes on separate tracks for each ladder, and the lower head of a series resistor is strapped up
-over its own body in metal3. The LSB outputs and vout come down in metal4 between the resistors.
+The 42 ladder resistors (res_high_po_5p73, 5.73 by 25.16 um) stand in one row of 45 slots at a 7 um pitch, from
+x = -154 to +154 um. Both ladders take their 21 resistors in the same order (E0B, E0A, S0A, S0B, RR0, S1A, S1B,
+RR1 and so on to E5A and E5B), and the two resistors of each position stand side by side, main first at the even
+positions and replica first at the odd ones. The row therefore reads main, replica, replica, main, main and so
+on (ABBA). A dummy resistor closes the row at each end.
 
-The MIM capacitor (31.6 by 31.6 um) stands to the right of the row, its top plate on the replica's top node vref
-and its bottom plate on the star point.
+At one pitch, 21 resistors a ladder cannot give both ladders the same centroid. Their slot numbers would have to
+add up to the same value, and those of 42 neighbouring slots add up to an odd number. A third dummy therefore splits the pair of S2B (replica at x = -21,
+main at x = -7 um), which puts both centroids at x = +0.333 um. The script prints both centroids and stops if
+they differ. The ABBA order also alternates which ladder's shunt straddles the other's. The lower heads of the
+pair that stands together are joined on a metal1 bar just below the row, and those of the pair that straddles it
+on a second bar further down. Each ladder straddles four of its eight shunts.
 
-Star point
-----------
+Every resistor head has a via array. A top head on the return takes a stack of via1, via2 and via3 arrays (64, 52
+and 39 cuts) straight into the return bus. A top head on a node takes a 2 um metal2 stub (24 via1 cuts) up to its
+node track, on the right half of the head. The lower head of a series resistor (RR) is strapped up to its node
+track by a 2 um metal2 strap over the left half of its own body. Both ladders use the same stubs, straps, via
+arrays and track widths.
 
-The ladder return track (metal2, 2 um wide), the dump bus that collects every dump switch, the MIM's bottom plate
-and the core's one substrate tie meet at a single pad at the right end of the ladder row, where vss is labelled.
-The core has no other vss connection, so the lead from that pad carries the array's whole current at every code.
-Note that the extraction is capacitance only, so the resistance of the return track inside the ladder is not
-simulated.
+The node tracks are 2 um of metal3 above the row, the main ladder's at 17.8 um above the row's centre line and
+the replica's 2.5 um higher, so the replica's stubs and straps are 2.5 um longer. Each ladder's six nodes share
+its track. A node's track segment ends at the strap of its upper series resistor, and the next node's segment
+begins at the stub on the other half of that resistor's top head, 1.2 um further on.
+
+Every source current lands on its node's track at the stub of that node's shunt resistor (SjA) through a metal4
+drop and 16 via3 cuts. The LSB outputs come down in metal2 past the buses, then jog in metal4 to their landing.
+The two outputs of an LSB cell jog on two levels 1 um apart, so that neither crosses the other. The dummy cell
+lands on the replica's node r0 straight below its switch. The vout bus, which carries the segments and the top
+LSB cell's main output, comes down in metal4 at x = 110 um and lands on the main ladder's top node at x = 106.6
+um. The top LSB cell's replica output lands on the replica's top node at x = 99.6 um.
+
+=========== =================== =====================
+ladder      top node landing    tap
+=========== =================== =====================
+main        x = 106.6 um        vout, metal3 stub 0.9 um below the track
+replica     x = 99.6 um         vref, metal3 stub 0.9 um above the track, on to the MIM top plate
+=========== =================== =====================
+
+Each output is sensed through a tap, a 1.6 by 0.9 um metal3 stub that leaves its node track at the landing and
+carries no current. The port label sits on the tap, because with resistive extraction the port is where the
+label is. The vref tap runs on as a metal3 link above the replica track to x = 171 um, where it rises to metal4 and
+comes down onto the MIM capacitor's top plate. The MIM (31.6 by 31.6 um) stands at x = 180 um, level with the row.
+
+Return bus and star point
+-------------------------
+
+The ladder return is one bus of metal3 and metal4 stacked, 29.5 um wide and 315 um long, over the whole row, upper and
+lower heads included. Every return head's via stack joins both layers, and a via3 array of 639 cuts joins them at
+the star. The star point is at the middle of the row (x = 0), at the top edge of
+the bus. There a 4 um metal4 link comes down from the dump bus, and a metal3 tab reaches the substrate ring through
+a via stack. The vss label sits on the star's metal4.
+
+The substrate ring is a psubdiff strip 0.8 um wide with contacts up to metal1 around the whole row, at least
+0.6 um from the resistors. The MIM's bottom plate is tied to the ring's right side. The ring meets the return bus
+only at the star, so the dump current, the ring and the MIM's bottom plate join the ladders there and nowhere else. The core
+has no other vss connection, so the lead from the star carries the array's whole current at every code.
 
 Ports
 -----
@@ -110,31 +155,79 @@ Every port is labelled on metal in the top cell.
 =================== ======== =============================================
 port                layer    where
 =================== ======== =============================================
-vout                metal3   vout bus, left end
-vref                metal4   link from the replica's top node to the MIM
+vout                metal3   tap on the main ladder's top node track
+vref                metal3   tap on the replica's top node track
 go<k>, gd<k>        metal1   gate bars of segment k's switches
 gm<j>, ga<j>        metal1   gates of LSB cell j's main and alternate switches
 rep_n, dump_n       metal3   trim route lines over the LSB cells
 cs1 to cs15         metal4   segment trunks above the strip
 vb                  metal2   spine at the array's left end
 vc                  metal1   cascode gate line, left end
-vdd                 metal4   left vdd spine
-vss                 metal2   star point
+vdd                 metal4   both vdd spines
+vss                 metal4   star point at the middle of the ladder row
 =================== ======== =============================================
+
+Wire drops
+----------
+
+A drop moves the major carries only if it changes with the code in conversion in a way that the trim comparison
+does not see. At each major carry the ladders' current falls by 100 uA (six LSB cells off, one segment on), so
+every ohm shared by that current and the output costs 0.13 LSB (1 LSB = 0.781 mV at typical). A drop is static if
+it is the same at every code, and trimmed out if trim sees it alike in the segment and the reference. The values
+below use metal1 and metal2 at 0.125 ohm/sq, metal3 and metal4 at 0.047 ohm/sq, via1 at 4.5 ohm, and via2 and
+via3 at 3.41 ohm a cut, and in the kit's high-resistance variant 0.145, 0.056, 15 and 8 ohm.
+
+===================================== ============ ============ ============== =====================
+lead                                  typical      high         class          carry error (LSB)
+===================================== ============ ============ ============== =====================
+return bus, outer head to star        0.117 ohm    0.140 ohm    code-dependent 0.015, 0.018 at most
+star via3 array (639 cuts)            0.005 ohm    0.013 ohm    code-dependent 0.002 at most
+return head stack, via1 and via2      0.14 ohm     0.39 ohm     trimmed out    0
+node head stub, main                  0.66 ohm     1.43 ohm     static         see below
+node head stub, replica               0.82 ohm     1.61 ohm     static         see below
+series resistor strap, main           2.36 ohm     3.40 ohm     static         see below
+series resistor strap, replica        2.52 ohm     3.58 ohm     static         see below
+node track, 2 um metal3               0.024 ohm/um 0.028 ohm/um code-dependent see below
+landings and drops                    0.2 ohm      0.5 ohm      static         0
+vout and vref taps, MIM link          no current   no current   none           0
+dump bus and dump link                not shared   not shared   static         0
+===================================== ============ ============ ============== =====================
+
+The bus figure is the resistance of 147 um of 29.5 um wide metal3 and metal4 in parallel (5.0 squares), which
+bounds the carry error at 0.015 LSB at typical and 0.018 LSB high. The real share is far smaller, because the
+star sits between the two halves of the row. The currents of the lower nodes return on the left half, which the
+output's return heads on the right half do not see. A nodal model of both ladders with every lead in the table
+(resistors ideal, sources ideal) gives a carry error of -0.0012 LSB from the bus and -0.0019 LSB from all the wiring
+at typical, and -0.0015 and -0.0029 LSB high. The same model gives -0.99 LSB for the first drawing's 2 um metal2
+return, against the -0.97 LSB that the design review of the architecture (review of the built specification)
+gives for that track on the resistive extraction.
+
+The resistive extraction confirms the arithmetic. A DC bench on the core extracted with parasitics "rc" (Magic's
+default style, tt, with the bias block, ideal gate levels and no correction current) reads codes 511 and
+512 in conversion and the trim comparison of segment 8 against the LSB section and the dummy. The carry error is
+the change of (v512 - v511) - (vout - vref in trim) from its value on the schematic (0.802 mV). It comes out
++0.015 LSB on this drawing and -1.45 LSB on the first one. The bench runs outside CI.
+
+The stubs and straps are in series with a resistor of 1.5 or 3 kOhm and carry only its branch current. Those of
+both ladders are alike except that the replica's stubs and straps are 2.5 um longer (0.16 ohm, 0.18 high). That
+difference is a mismatch of about 1e-4 between the ladders, which shows at the carries as at most 0.004 LSB in the
+model. The track segments between a landing and its heads differ between the ladders by up to 14 um (0.33 ohm),
+which the model also holds. The landings are in series with current sources, and the taps carry no current.
 
 Results
 -------
 
-``signoff run signoff/liltrim_core.toml`` passes every check, the planted fault included (4.5 minutes on this
-machine, 700 CPU seconds). The settling figures below come from the extracted layout (capacitance only) with the
-drivers, bias and correction sources as schematics (tb/core_step.spice), from the same run.
+``signoff run signoff/liltrim_core.toml --only drc,lvs,pex`` passes DRC, LVS and extraction on the drawing above.
+The other figures below come from the full run on the first drawing and have not been rerun. The settling figures
+come from the extracted layout (capacitance only) with the drivers, bias and correction sources as schematics
+(tb/core_step.spice).
 
 ======================================== ============================================== =================
 check                                    result                                         CPU seconds
 ======================================== ============================================== =================
 Magic build (``make layout``)            build/layout/liltrim_core.gds                  3.1
-DRC, KLayout deck and Magic full rules   no violation                                   83
-LVS and extraction (``--only lvs,pex``)  255 devices and 65 ports match, 19.9 pF wiring  31
+DRC, KLayout deck and Magic full rules   no violation                                   82
+LVS and extraction (``--only lvs,pex``)  255 devices and 65 ports match, 18.0 pF wiring  92
 ``signoff extract ... liltrim_core``     match and build/extracted/liltrim_core.spice   43
 core_step, one corner                    see below                                      265
 ======================================== ============================================== =================
@@ -148,8 +241,9 @@ fast   0.705          -0.39                2.6
 ====== ============== ==================== ===========
 
 The step DNL is untrimmed, with every correction code at 32 and no mismatch. The planted fault
-(tests/faults/core_unit_swap.patch) wires one unit to its neighbour's segment, and LVS catches it: segment 3 has
-W = 320 um of unit sources against 280 um in the schematic, and segment 7 has 240 um.
+(tests/faults/core_unit_swap.patch) wires one unit to its neighbour's segment. LVS catches it (segment 3 has
+W = 320 um of unit sources against 280 um in the schematic, and segment 7 has 240 um), and the script's centroid
+check now stops the build on it first.
 
 Convergence of the settling figure
 ----------------------------------
@@ -185,3 +279,17 @@ the cascode.
 Magic's full rules flagged the switches' lower gate pads (0.07 um2 of metal1, under the 0.083 um2 minimum) and the
 unit sources far from the row-end taps (latch-up rule, 15 um). The lower pads are now joined by a metal1 bar, and
 each channel carries an n-tap strip.
+
+The first drawing of the ladder row returned both ladders through one 2 um metal2 track to a star at the row's
+right end, took vout from the vout bus through single vias, and landed and sensed main and replica at different
+places. Its resistive extraction put the major carries near -1.4 LSB at typical. The row was redrawn as described
+above.
+
+Moving the array's well edge 4 um past the bottom row's diffusion needed the switch strip 3 um lower, because the
+cascode wells on the cs nets must stay 1.27 um from the array's well.
+
+The main and replica outputs of an LSB cell land in the opposite order to their switches for some cells, so their
+jogs would cross on one metal4 level. They now jog on two levels, and the script stops if neither order clears.
+
+The first redraw left the lower heads of the series resistors open, because the test for a strapped head looked
+at the whole net name (N0 is not upper case as a string). LVS reported them as nets with a single resistor end.
