@@ -15,7 +15,8 @@ $(LAYOUT_GDS): layout/liltrim_core.tcl mk/layout.mk
 	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/liltrim_core.tcl \
 	    </dev/null >$(LAYOUT_DIR)/magic.log 2>&1 || true
 	@grep -q "liltrim_core: wrote $@" $(LAYOUT_DIR)/magic.log && test -s $@ \
-	    || { echo "layout: Magic failed, see $(LAYOUT_DIR)/magic.log"; rm -f $@; exit 1; }
+	    || { grep '^liltrim_core:' $(LAYOUT_DIR)/magic.log | tail -n 2 | sed 's/^/layout: /'; \
+	         echo "layout: Magic failed, see $(LAYOUT_DIR)/magic.log"; rm -f $@; exit 1; }
 	@grep "liltrim_core: bounding box" $(LAYOUT_DIR)/magic.log | sed 's/^/layout: /'
 
 # Datasheet picture of the drawn core, committed under doc/images
