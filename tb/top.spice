@@ -180,8 +180,16 @@ alter m.xdut.xcorr8.xmb5a.msky130_fd_pr__pfet_01v8 mulu0 = 0.605
 alter m.xdut.xcorr8.xmb5b.msky130_fd_pr__pfet_01v8 mulu0 = 0.605
 alter m.xdut.xcorr8.xmb5c.msky130_fd_pr__pfet_01v8 mulu0 = 0.605
 alter m.xdut.xcorr8.xmb5d.msky130_fd_pr__pfet_01v8 mulu0 = 0.605
-* the maximum step and tolerance are those of the convergence record (doc/notes/top_convergence.rst)
-tran 0.1n 2300n 0 1n
+* the maximum step and tolerance are those of the convergence record (doc/notes/top_convergence.rst): at
+* the low supply of the slow corner a decision of the swapped search needs half the step and a tenth of
+* ngspice's default reltol, which the other corners do not
+let supply_dc = @vsupply[dc]
+if supply_dc < 1.7
+  option reltol=1e-4
+  tran 0.1n 2300n 0 0.5n
+else
+  tran 0.1n 2300n 0 1n
+end
 meas tran vout_zero find v(vout) at=2045n
 meas tran vout_full find v(vout) at=2145n
 meas tran vout_above_first find v(vout) at=2195n
