@@ -112,6 +112,97 @@ proc deck_head {title} {
     return $lines
 }
 
+# Turn a deck of alter and op steps into one DC sweep of a state source
+# Every op restarts ngspice's circuit, which costs time in proportion to the extracted core's nodes,
+# while the points of one sweep share a single set-up and each starts from the one before. The
+# altered sources become B sources that follow the state through a table; each reading is taken at
+# the state of the op it followed. The carries keep their own op each, because a sweep from one
+# carry's code to the next needs gmin stepping at several points and takes longer.
+proc sweep_deck {lines} {
+    global root
+    set start [lsearch -exact $lines ".control"]
+    set netlist [lrange $lines 0 $start-1]
+    set control [lrange $lines $start+1 end]
+
+    # read the fixture's sources and their values
+    set fixture [file join $root tb array_fixture.spice]
+    set handle [open $fixture r]
+    set fixture_lines [split [read $handle] \n]
+    close $handle
+    set values [dict create]
+    set nodes [dict create]
+    foreach line [concat $fixture_lines $netlist] {
+        if {[regexp {^([vi]\S+) (\S+) (\S+) (\S+)$} $line -> name plus minus value]} {
+            dict set values $name $value
+            dict set nodes $name [list $plus $minus]
+        }
+    }
+
+    # record a state at every op and where each reading falls
+    set preamble {}
+    set states {}
+    set readings {}
+    foreach line $control {
+        if {$line eq "op"} {
+            lappend states $values
+        } elseif {[regexp {^alter ([vi]\S+) dc = (.*)$} $line -> name value]} {
+            if {![dict exists $values $name]} {
+                error "sweep: no source $name in the fixture"
+            }
+            dict set values $name [string map {$vv {vdd}} $value]
+        } elseif {[regexp {^let (r_\S+) = (.*)$} $line -> vector expression]} {
+            if {[llength $states] == 0} {
+                error "sweep: reading $vector before any op"
+            }
+            lappend readings "let $vector = $expression\[[expr {[llength $states] - 1}]\]"
+        } elseif {[string match "echo *" $line]} {
+            lappend readings $line
+        } elseif {[string match "let tmp*" $line] || [string match "set vv*" $line]} {
+            continue
+        } elseif {$line in {.endc .end} || [string match ".options*" $line]} {
+            continue
+        } else {
+            lappend preamble $line
+        }
+    }
+
+    # sources that change become tables of the state
+    set changing [dict create]
+    dict for {name value} $values {
+        set column [lmap state $states {dict get $state $name}]
+        if {[llength [lsort -unique $column]] > 1} {
+            set table {}
+            set index 0
+            foreach entry $column {
+                lappend table $index $entry
+                incr index
+            }
+            lassign [dict get $nodes $name] plus minus
+            set kind [expr {[string index $name 0] eq "i" ? "i" : "v"}]
+            dict set changing $name "b$name $plus $minus $kind = pwl(v(state), [join $table {, }])"
+        }
+    }
+    set deck {}
+    foreach line $netlist {
+        if {[string match ".include*array_fixture.spice" $line]} {
+            foreach fixture_line $fixture_lines {
+                if {[regexp {^([vi]\S+) } $fixture_line -> name] && [dict exists $changing $name]} {
+                    lappend deck [dict get $changing $name]
+                } else {
+                    lappend deck $fixture_line
+                }
+            }
+        } elseif {[regexp {^([vi]\S+) } $line -> name] && [dict exists $changing $name]} {
+            lappend deck [dict get $changing $name]
+        } else {
+            lappend deck $line
+        }
+    }
+    lappend deck "vstate state 0 0" ".options klu" ".control" {*}$preamble \
+        "dc vstate 0 [expr {[llength $states] - 1}] 1" {*}$readings ".endc" ".end"
+    return $deck
+}
+
 # Array readings: ladders, segments, correction bits, LSB cells, dummy, untrimmed carries
 set lines [deck_head "Liltrim array readings"]
 lappend lines {*}[dump_lines]
@@ -198,7 +289,7 @@ lappend lines ".endc" ".options klu" ".end"
 
 puts "linearity: array readings in $dir"
 if {[catch {
-    set array [bench::readings [bench::ngspice $dir array $lines]]
+    set array [bench::readings [bench::ngspice $dir array [sweep_deck $lines]]]
 } message]} {
     puts stderr "linearity: $message"
     exit 1
@@ -333,7 +424,9 @@ if {[catch {set model [bench::trim $dir $parameters $comparator $seed]} message]
 }
 set codes [dict get $model codes]
 if {$mode eq "codes"} {
-    # find where segment 8 meets the reference between two codes, the point that both searches seek
+    # find where segment 8 meets the reference between two codes, the point that both searches seek;
+    # the offset on bit 5 makes code 32 lower than code 31, so the searches, which start at 32, find
+    # the last crossing
     set bits8 [lrange [dict get $parameters correction_bit] 84 95]
     set main_top [lindex [dict get $parameters main_transfer] end]
     set previous ""
@@ -349,9 +442,12 @@ if {$mode eq "codes"} {
             + [dict get $parameters replica_cross] * $replica_current
             - $reference - [dict get $parameters segment_cross 8] * ($segment + $correction)}]
         if {$previous ne "" && $previous < 0 && $difference >= 0} {
-            puts [format "linearity: segment 8 balances at code %.2f" [expr {$code - $difference / ($difference - $previous)}]]
+            set balance [expr {$code - $difference / ($difference - $previous)}]
         }
         set previous $difference
+    }
+    if {[info exists balance]} {
+        puts [format "linearity: segment 8 balances at code %.2f" $balance]
     }
     puts [format "model_code_8 = %d" [dict get $codes 8]]
     exit 0
