@@ -16,6 +16,11 @@ if {$mode ni {"" carry codes}} {
     puts stderr "linearity: unknown mode '$mode'"
     exit 1
 }
+set sweep [expr {[lindex $argv 1] eq "sweep"}]
+if {[llength $argv] > 2 || ([llength $argv] == 2 && !$sweep)} {
+    puts stderr "linearity: unknown options '[lrange $argv 1 end]'"
+    exit 1
+}
 set lean [expr {$mode ne ""}]
 set schematics {}
 if {$mode eq "carry"} {
@@ -113,11 +118,13 @@ proc deck_head {title} {
 }
 
 # Turn a deck of alter and op steps into one DC sweep of a state source
-# Every op restarts ngspice's circuit, which costs time in proportion to the extracted core's nodes,
-# while the points of one sweep share a single set-up and each starts from the one before. The
+# Every op restarts ngspice's circuit, which costs time in proportion to the extracted core's nodes:
+# about 2 minutes an op on the high-resistance extraction's 117,000 nodes, a second or two on the
+# default one's 10,000. The points of one sweep share a single set-up and each starts from the one
+# before, but a large step between states can need gmin stepping, which at slow and cold on some
+# drawings costs more than the restarts. The sweep is therefore taken only where asked for. The
 # altered sources become B sources that follow the state through a table; each reading is taken at
-# the state of the op it followed. The carries keep their own op each, because a sweep from one
-# carry's code to the next needs gmin stepping at several points and takes longer.
+# the state of the op it followed.
 proc sweep_deck {lines} {
     global root
     set start [lsearch -exact $lines ".control"]
@@ -289,7 +296,10 @@ lappend lines ".endc" ".options klu" ".end"
 
 puts "linearity: array readings in $dir"
 if {[catch {
-    set array [bench::readings [bench::ngspice $dir array [sweep_deck $lines]]]
+    if {$sweep} {
+        set lines [sweep_deck $lines]
+    }
+    set array [bench::readings [bench::ngspice $dir array $lines]]
 } message]} {
     puts stderr "linearity: $message"
     exit 1
