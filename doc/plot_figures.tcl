@@ -55,15 +55,23 @@ proc gnuplot {name script} {
 # Carry DNL at each corner, first sample
 set plots {}
 foreach corner {tt slow fast} {
-    set rows {}
+    set trimmed_rows [dict create]
+    set untrimmed_rows [dict create]
     foreach line [lines [file join $spec linearity ${corner}_sample_1 command.log]] {
-        if {[regexp {^linearity: carry +(\d+) code +\d+ +trimmed +(\S+) +model +(\S+) +untrimmed +(\S+) +model +(\S+) LSB$} \
-                $line -> carry trimmed model untrimmed untrimmed_model]} {
-            lappend rows "$carry $trimmed $untrimmed $model"
+        if {[regexp {^linearity: carry +(\d+) code +\d+ +trimmed +(\S+) +model +(\S+) LSB} $line -> carry trimmed model]} {
+            dict set trimmed_rows $carry [list $trimmed $model]
+        } elseif {[regexp {^linearity: carry +(\d+) untrimmed +(\S+) +model +(\S+) LSB$} $line -> carry untrimmed]} {
+            dict set untrimmed_rows $carry $untrimmed
         }
     }
-    if {[llength $rows] != 15} {
-        fail "[llength $rows] carries of 15 in the $corner linearity log"
+    if {[dict size $trimmed_rows] != 15 || [dict size $untrimmed_rows] != 15} {
+        fail "[dict size $trimmed_rows] trimmed and [dict size $untrimmed_rows] untrimmed carries of 15 in the\
+            $corner linearity log"
+    }
+    set rows {}
+    for {set carry 1} {$carry <= 15} {incr carry} {
+        lassign [dict get $trimmed_rows $carry] trimmed model
+        lappend rows "$carry $trimmed [dict get $untrimmed_rows $carry] $model"
     }
     set path [write_data carry_dnl_$corner.txt $rows]
     lappend plots "'$path' using 1:2 with linespoints title '$corner trimmed'" \

@@ -122,7 +122,8 @@ proc deck_head {title} {
 # about 2 minutes an op on the high-resistance extraction's 117,000 nodes, a second or two on the
 # default one's 10,000. The points of one sweep share a single set-up and each starts from the one
 # before, but a large step between states can need gmin stepping, which at slow and cold on some
-# drawings costs more than the restarts. The sweep is therefore taken only where asked for. The
+# drawings costs more than the restarts. The sweep is therefore taken only where asked for, and the
+# carries are then read in rising order of code, so each state differs from the last by one carry. The
 # altered sources become B sources that follow the state through a table; each reading is taken at
 # the state of the op it followed.
 proc sweep_deck {lines} {
@@ -468,12 +469,19 @@ set lines [deck_head "Liltrim carries with the model's trim codes"]
 dict for {segment code} $codes {
     lappend lines {*}[corr_lines $segment $code]
 }
-foreach code [bench::carry_codes] {
+set carry_codes [bench::carry_codes]
+if {$sweep} {
+    set carry_codes [lsort -integer $carry_codes]
+}
+foreach code $carry_codes {
     lappend lines {*}[code_lines $code] "op" {*}[bench::reading trimmed_$code v(vout)]
 }
 lappend lines ".endc" ".options klu" ".end"
 puts "linearity: carries with the model's codes"
 if {[catch {
+    if {$sweep} {
+        set lines [sweep_deck $lines]
+    }
     set trimmed [bench::readings [bench::ngspice $dir trimmed $lines]]
 } message]} {
     puts stderr "linearity: $message"
