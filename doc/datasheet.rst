@@ -166,11 +166,12 @@ runs the synthesised netlist from power-up:
 Performance
 -----------
 
-Every figure below comes from the CI run of commit b0b9b91 (``bash .ci/run`` on a clean clone, 40 minutes on eight
-cores). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 105 C,
-passives low), and a row that names two temperatures runs at both. "Extracted" means the drawn core extracted by
-Magic (capacitance only) with every other block as its schematic; "model" means the real-number model with its
-parameters from that run's transistor benches. Where a row runs with mismatch, the range over its samples is given.
+Every figure below comes from the CI run of commit b1e7265 (``bash .ci/run`` on a clean clone, 39 minutes on
+eight cores). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V,
+105 C, passives low), and a row that names two temperatures runs at both. "Extracted" means the drawn core
+extracted by Magic (capacitance only) with every other block as its schematic, and "extracted rc" the same core
+extracted with its wiring's resistance; "model" means the real-number model with its parameters from that run's
+transistor benches. Where a row runs with mismatch, the range over its samples is given.
 
 .. list-table::
    :header-rows: 1
@@ -183,59 +184,73 @@ parameters from that run's transistor benches. Where a row runs with mismatch, t
      - fast
      - Source
      - Status
+   * - carry_dnl, trimmed major-carry \|DNL\|, no mismatch
+     - 0.5 LSB
+     - 0.048
+     - 0.171
+     - 0.159
+     - extracted rc, model codes
+     - met
    * - carry_dnl, trimmed major-carry \|DNL\| (3 seeds)
      - 0.5 LSB
-     - 0.128 to 0.239
-     - 0.171 to 0.261
-     - 0.229 to 0.293
+     - 0.158 to 0.224
+     - 0.215 to 0.248
+     - 0.121 to 0.279
      - extracted, model codes
      - met
    * - model_agreement (3 seeds)
      - 0.15 LSB
-     - 0.024 to 0.039
-     - 0.029 to 0.034
-     - 0.025 to 0.031
+     - 0.012 to 0.040
+     - 0.003 to 0.008
+     - 0.010 to 0.036
      - model against extracted
      - met
    * - untrimmed_dnl (3 seeds)
      - reported
-     - 0.231 to 0.474
-     - 0.492 to 0.817
-     - 0.220 to 0.720
+     - 0.158 to 0.467
+     - 0.528 to 0.592
+     - 0.391 to 0.709
      - extracted
      - reported
    * - sfdr, 605.5 kHz (3 seeds)
      - 66 dB, stretch
-     - 73.3 to 76.7
-     - 70.3 to 76.5
-     - 68.9 to 72.4
+     - 76.4 to 76.9
+     - 76.1 to 76.9
+     - 73.7 to 77.0
      - model, static transfer
      - met
    * - segment_trim
      - 0.3 LSB
-     - 0.053
-     - 0.188
-     - 0.002
+     - 0.052
+     - 0.071
+     - 0.003
      - whole circuit, extracted
      - met
    * - function_typical (3 seeds)
      - 0.5 LSB
-     - 0.081 to 0.213
+     - 0.087 to 0.194
      -
      -
      - whole circuit, extracted
      - met
    * - function
      - 0.5 LSB
-     - 0.053
-     - 0.188
-     - 0.002
+     - 0.052
+     - 0.071
+     - 0.003
      - whole circuit, extracted
+     - met
+   * - model_codes, stored codes of segment 8, model against logic
+     - 1 step
+     - 0 (45)
+     - 0 (43)
+     - 0 (46)
+     - whole circuit, extracted, and model on the same netlist
      - met
    * - comparator_offset, sigma of 20 seeds
      - 1.2 mV
      -
-     - 0.668 mV
+     - 0.531 mV
      -
      - schematic
      - met
@@ -248,9 +263,9 @@ parameters from that run's transistor benches. Where a row runs with mismatch, t
      - met
    * - settling, 511 to 512
      - 40 ns
-     - 2.1
-     - 3.3
-     - 2.6
+     - 1.7
+     - 2.9
+     - 1.8
      - extracted
      - met
    * - top_segment_current, -40 C and 105 C
@@ -262,14 +277,14 @@ parameters from that run's transistor benches. Where a row runs with mismatch, t
      - met
    * - power
      - 4.5 mW
-     - 3.79 mW
+     - 3.88 mW
      -
      -
      - analog top, extracted core
      - met
    * - logic_bench, failed cases
      - 0
-     - 0
+     - 0 of 29
      -
      -
      - RTL around the model
@@ -283,51 +298,51 @@ parameters from that run's transistor benches. Where a row runs with mismatch, t
      - met
    * - flow_route, flow_setup, flow_hold, flow_derate
      - 0, 0 ns, 0 ns, 5%
-     - 0, 13.608 ns, 0.142 ns, 5%
+     - 0, 13.595 ns, 0.144 ns, 5%
      -
      -
      - routed logic, slow and fast timing
      - met
    * - full_rise_settling, 0 to 1023
      - 40 ns
-     - 30.4
-     - 58.4
-     - 26.9
+     - 30.9
+     - 41.9
+     - 27.4
      - extracted
      - missed at slow
    * - full_fall_settling, 1023 to 0
      - 40 ns
-     - 20.3
-     - 23.4
-     - 18.0
+     - 21.3
+     - 24.6
+     - 18.8
      - extracted
      - met
    * - comparator_memory
      - 0.02 mV
-     - 0.0038
-     - 0.0042
-     - 0.0133
+     - 0.0045
+     - 0.0041
+     - 0.0156
      - schematic
      - met
-   * - preamp_gain
+   * - preamp_gain, -40 C and 105 C
      - 12
-     - 17.3
-     - 21.7
-     - 14.3
+     - 19.9 and 16.1
+     - 21.7 and 17.4
+     - 17.7 and 14.3
      - schematic
      - met
-   * - preamp_tau
+   * - preamp_tau, -40 C and 105 C
      - 7 ns
-     - 4.76
-     - 5.83
-     - 3.92
+     - 5.50 and 5.90
+     - 5.42 and 6.28
+     - 4.74 and 5.13
      - schematic
      - met
-   * - comparator_noise, estimate from .noise
+   * - comparator_noise with the ladders' source, -40 C and 105 C, estimate from .noise
      - 50 uV
-     - 37.6
-     - 28.8
-     - 48.7
+     - 31.9 and 43.2
+     - 32.7 and 42.7
+     - 32.9 and 44.7
      - schematic
      - met
    * - corr_step_min, corr_step_max
@@ -347,20 +362,20 @@ parameters from that run's transistor benches. Where a row runs with mismatch, t
 
 The power row holds the analog macro. The trim logic adds 0.29 mW at typical, read from the routed design
 with every input toggling 0.1 times a clock cycle (OpenROAD's report_power), so the macro with its logic takes
-about 4.08 mW. In normal mode the logic is held in reset and takes less.
+about 4.17 mW. In normal mode the logic is held in reset and takes less.
 
-segment_trim and function at slow read 0.188 LSB (code 44) at the whole-circuit bench's kept settings, and 0.0695
-LSB (code 43) with the step halved and reltol at 1e-4. A trial half a step from the balance point is decided
-differently, so the slow figure stays on the pending list as a measurement; both values meet 0.3 LSB.
+The whole-circuit bench runs at 0.5 ns and reltol 1e-4 at the slow corner and at 1 ns and ngspice's default
+reltol elsewhere, the settings that a further halving of the step and a tenfold tighter reltol leave unchanged in
+every decision (doc/notes/top_convergence.rst).
 
-The full-scale rise misses 40 ns at slow. After three attempts on the bias (doc/notes/vc_kick.rst) about 0.85 LSB
-still decays over 20 to 40 ns after the edge; the next step is a segment cascode of more gain, which changes the
-drawn core. The 511 to 512 step, which the specification holds to 40 ns, settles in 3.3 ns at slow.
+The full-scale rise misses 40 ns at slow. After three attempts on the bias (doc/notes/vc_kick.rst) the tail still
+decays over 20 to 40 ns after the edge; the next step is a segment cascode of more gain, which changes the drawn
+core. The 511 to 512 step, which the specification holds to 40 ns, settles in 2.9 ns at slow.
 
 Curves
 ------
 
-Each curve is drawn by doc/plot_figures.tcl (``make plots``) from the run folders of the CI run of commit b0b9b91.
+Each curve is drawn by doc/plot_figures.tcl (``make plots``) from the run folders of the CI run of commit b1e7265.
 
 .. image:: images/carry_dnl.png
 
@@ -423,9 +438,15 @@ from transistor simulations made in the same run, at the same corner and mismatc
        left out)
      - the same
    * - comparator noise
-     - .noise of the preamplifier and latch with 1 kOhm kit resistors at the inputs, from 100 kHz up, referred by
-       the gain; an estimate, because ngspice has no periodic noise analysis
+     - .noise of the preamplifier and latch with 1 kOhm kit resistors and the 2 pF MIM at the inputs, from
+       100 kHz up, referred by the gain; an estimate, because ngspice has no periodic noise analysis
      - the same
+   * - correction transfer of each segment
+     - the segment's own levels at codes 0 and 63 over its correction current
+     - the nominal ladder's top-node transfer
+   * - what each ladder's current puts under the other in trim
+     - vref with each segment on, and vout with the reference loaded
+     - none, since the bench ladders share no wiring
 
 model_agreement holds the model's carry DNL to the extracted core's, with the same trim codes, within 0.15 LSB.
 The SFDR row uses the trimmed model's static transfer, so it holds the static nonlinearity only.
@@ -434,10 +455,12 @@ Layout
 ------
 
 The core (unit sources, cascodes and switches of the fifteen segments, the six LSB cells and the dummy, and both
-ladders) is drawn by layout/liltrim_core.tcl and measures 717 by 207 um. The LSB row lies in the middle with two
+ladders) is drawn by layout/liltrim_core.tcl and measures 717 by 212 um. The LSB row lies in the middle with two
 rows of segment units above and two below, and every segment's units are spread about the array's centre so
-that a linear gradient cancels in each segment. The main and replica ladder resistors alternate in one row below
-the switches, with the replica's 2 pF MIM capacitor and the single vss return at its right end. The picture is
+that a linear gradient cancels in each segment. The main and replica ladder resistors are interleaved in an ABBA
+order in one row below the switches. Both ladders return through a stacked metal3 and metal4 bus to a single vss
+star at the middle of the row, where the dump bus, the substrate ring and the replica's 2 pF MIM capacitor meet it,
+and vout and vref are sensed through taps that carry no current. The picture is
 made from the built GDS by layout/plot_core.py (``make layout-image``).
 
 .. image:: images/liltrim_core.png

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed against the requirements and the plan alone, by working concrete cases through it. A
 second reading of the plan added cases 10 to 13. Nothing was simulated in either review. Cases 14 to 21 come from
 the review of the first cut, which read its netlists, benches and pending list, a CI run of it and a trace of the
-trim at slow. The table keeps each failing case, its severity, the fix taken and the test or run that covers it.
+trim at slow. Cases 28 to 43 come from the review of the built specification, which extracted the drawn core with
+its wiring's resistance, ran DC carries and trims on it, solved that network against the linearity bench's method
+and ran tester sequences against the logic in Icarus. The table keeps each failing case, its severity, the fix taken and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -225,4 +227,115 @@ trim at slow. The table keeps each failing case, its severity, the fix taken and
        is sized for 30 fF (114 to 249 ps).
      - tb/digital_check.spice with a biased segment cell as the load, and a copy with an LSB cell, run outside
        CI; doc/notes/driver_overlap.rst
-
+   * - 28
+     - The core's ladder heads returned through one 2 um metal2 track to a star at the row's end, 5 to 7 Ohm for
+       each head. In conversion the ladders' current falls by 100 uA at every major carry, while in trim both
+       ladders return on the same track and the drop cancels at the comparator. On Magic's resistive extraction
+       the carry step read -0.30 mV where the capacitance-only netlist reads +0.80 mV, a carry DNL near -1.4 LSB.
+     - blocks carry_dnl on silicon
+     - The return is a stacked metal3 and metal4 bus with the star at the middle of the row, via arrays alike in
+       both ladders under every head, and the dump bus and the MIM's bottom plate meet it at the star alone.
+     - carry_dnl on liltrim_core_rc.toml at tt, slow and fast (CI run of commit b1e7265); its planted fault first_ladder_row;
+       doc/notes/core_layout.rst
+   * - 29
+     - vout was tapped through single vias and 11 um of 0.6 um metal4 that only the top LSB cell's 25 uA used in
+       conversion, while in trim that cell lands on the replica: 0.28 mV, -0.36 LSB at typical.
+     - blocks carry_dnl on silicon
+     - vout and vref are sensed through taps that carry no current, and every source lands on its node's track.
+     - carry_dnl on liltrim_core_rc.toml (CI run of commit b1e7265)
+   * - 30
+     - Main and replica node tracks were 0.5 um metal2 with landings and sense points at different places, and the
+       replica's stubs were longer: about -0.15 LSB between the ladders.
+     - costs margin
+     - The ladders are interleaved in an ABBA order with 2 um node tracks, the same landings, taps and stubs, and
+       via arrays at every head.
+     - carry_dnl on liltrim_core_rc.toml (CI run of commit b1e7265); doc/notes/core_layout.rst
+   * - 31
+     - The sign-off extracted the core with capacitance only, so no drop on a wire that carries a code-dependent
+       current reached a figure.
+     - blocks the sign-off's meaning
+     - liltrim_core_rc.toml extracts the core with parasitics "rc" and holds carry_dnl there at three corners. The
+       transient benches keep the capacitance-only extraction, because the resistive one makes them far too slow.
+     - liltrim_core_rc.toml (CI run of commit b1e7265)
+   * - 32
+     - The linearity bench read every segment with the replica idle and the reference with the main ladder idle, so
+       the model had no term for one ladder's current lifting the other's output. On the first drawing the loaded
+       replica lifts vout by 1.07 mV and segment 8 lifts vref by 0.21 mV, and the bench's method read -0.3 to -0.4
+       LSB where the logic's trim on the same netlist gives -1.4.
+     - blocks carry_dnl on silicon
+     - The bench reads vref in every segment's operating point and vout with the reference loaded, and the model
+       carries both cross terms. The row reads -1.59 LSB on the first drawing at tt (doc/notes/core_rc.rst), and
+       that drawing's ladder row is the planted fault of the configuration.
+     - carry_dnl and the fault first_ladder_row on liltrim_core_rc.toml (CI run of commit b1e7265); tests/model.test
+   * - 33
+     - The test current that gives the ladder's output resistance enters at the vout port, so once the port is a
+       current-free tap it reads the tap too, and the model multiplied every correction bit by it.
+     - costs margin
+     - Each segment's correction transfer comes from its own readings at codes 0 and 63.
+     - carry_dnl on both extractions; model_agreement (CI run of commit b1e7265)
+   * - 34
+     - In a configuration that lists only the core, the bench's decks held no bias, correction source or comparator,
+       and as written a corner cost two sessions of about 135 operating points.
+     - costs CI margin
+     - The carry mode includes those schematics itself, leaves out the untrimmed carries and the slopes, and spends
+       54 operating points and 33 for the carries a corner, against 117 and 33 in the macro's configuration.
+     - CPU table in the README
+   * - 35
+     - The sign-off extracts with Magic's default style at every corner, so the slow corner never sees the kit's
+       high-resistance metal and vias (metal3 and metal4 +19%, via1 x3.3, via2 and via3 x2.35).
+     - costs margin
+     - The layout note gives the wire arithmetic at the high values, and make core-rc-high extracts with the kit's
+       high-resistance style and reruns the row at slow.
+     - doc/notes/core_layout.rst; doc/notes/core_rc.rst
+   * - 36
+     - trim_start raised with test_mode and skewed across a clk edge was lost in the synchroniser while the logic
+       was still in reset, and a pulse shorter than one clk period was never seen.
+     - blocks the tester's procedure
+     - trim_start is a level: a high level seen while the logic is idle and armed starts a trim. The datasheet
+       states a minimum pulse of one clk period plus 5 ns.
+     - logic bench cases start_skew_pin_first, start_skew_mode_first, start_in_reset and short_pulse
+   * - 37
+     - A trim_start edge given in the last cycles of a single-segment trim or of the readout was still in the
+       synchroniser when the logic went idle and started another trim.
+     - blocks the tester's procedure
+     - Every start disarms the logic, which re-arms only on a low level sampled after the trim or readout ended.
+     - logic bench cases start_late_in_trim_1 to 3, start_late_in_readout_1 to 3 and start_after_end
+   * - 38
+     - At slow the top bench's settings (1 ns, reltol 1e-3) read the swapped search's trial 44, about 37 uV above
+       the balance point, wrongly and stored 44 where finer settings store 43.
+     - blocks segment_trim
+     - The bench runs at 0.5 ns and reltol 1e-4, which a further halving and a tenfold tighter reltol leave
+       unchanged in every decision and code at tt, slow and fast.
+     - segment_trim and function (CI run of commit b1e7265); doc/notes/top_convergence.rst
+   * - 39
+     - With the ladders' 1 kOhm and 2 pF at its inputs the comparator's decision noise was 52 to 59 uV at 105 C,
+       while the noise row took quiet inputs at -40 C only.
+     - costs margin
+     - The row takes the decision noise with the source at both temperature ends. The swap switches are wider, the
+       band-limiting capacitors are gate capacitors that track the corners less, and the preamplifier is scaled by
+       1.25 at the same I times R.
+     - comparator_noise at every corner and both temperature ends (CI run of commit b1e7265); doc/notes/comparator_noise.rst
+   * - 40
+     - Both temperature ends of the yield row draw the same seeds, so its 400 samples are 200 dice measured twice,
+       and the failure bound of 0.75% was stated for 400.
+     - minor
+     - The note states the bound for 200 dice, 1.5% at 95% confidence.
+     - doc/notes/die_yield.rst
+   * - 41
+     - No run compared the codes that the model stores with those that the logic stores on transistors.
+     - costs margin
+     - The top bench's post reads the model's parameters from operating points of its own netlist and corner,
+       deliberate offset included, and prints the difference of segment 8's codes.
+     - model_codes at tt, slow and fast (CI run of commit b1e7265)
+   * - 42
+     - The model accepted a parameter file that lacked a scalar, its output block did not see the arrays that its
+       functions read, and the yield bench wrote segment 1's slope as zero.
+     - minor
+     - A missing scalar is fatal, the output block is always_comb, and segment 1's slope is read over the span to
+       segment 4's carry.
+     - tests/model.test; trim_yield
+   * - 43
+     - The analog top's wire estimates still said that the core was not drawn.
+     - minor
+     - Only the estimates for routes outside the drawn core are kept, and their comment says so.
+     - spice/liltrim_analog.spice

@@ -28,53 +28,59 @@ gives the pins, the operation and the tester's procedure.
 
 ## Results
 
-Figures from the CI run of 2026-12-21 (`bash .ci/run` on a clean clone of commit b0b9b91, 40 minutes on eight
-cores, about 270 CPU minutes). The core is the extracted layout (capacitance only) in every bench that includes it,
-and every other block is its schematic; the headroom and yield benches build their arrays from the leaf
-schematics. The model's parameters come from transistor benches of the same run, at the same corner and seed.
-`signoff run signoff/liltrim.toml` ended SIGNOFF OPEN with 24 of 25 spec items met and the one failing row on the
-pending list, and every planted fault caught. `signoff run signoff/liltrim_core.toml` ended SIGNOFF PASS (zero DRC
-errors in KLayout's deck and Magic's full rules, an LVS match, 0.148 mm2). Each corner runs at its own temperature
-(tt 27 C, slow -40 C, fast 105 C) unless the row names two. doc/datasheet.rst has the same table with the curves.
+Figures from the CI run of commit b1e7265 (`bash .ci/run` on a clean clone with the sign-off's three configurations
+run at once, 39 minutes on eight cores). In the macro's configuration the core is the extracted layout
+(capacitance only) in every bench that includes it, and every other block is its schematic; the headroom and yield
+benches build their arrays from the leaf schematics. The model's parameters come from transistor benches of the
+same run, at the same corner and seed. `signoff run signoff/liltrim.toml` ended SIGNOFF OPEN with 25 of 26 spec
+items met, the one failing row on the pending list, and every planted fault caught. `signoff run
+signoff/liltrim_core.toml` ended SIGNOFF PASS (zero DRC errors in KLayout's deck and Magic's full rules, an LVS
+match, 0.152 mm2), and so did `signoff run signoff/liltrim_core_rc.toml`, which holds the major carries on the core
+extracted with its wiring's resistance. Each corner runs at its own temperature (tt 27 C, slow -40 C, fast 105 C)
+unless the row names two. doc/datasheet.rst has the same table with the curves.
 
 | row | limit | corners | source | value | status |
 |---|---|---|---|---|---|
-| carry_dnl | at most 0.5 LSB | tt, slow, fast, 3 seeds each | core extracted, trim codes from the model | tt 0.128 to 0.239, slow 0.171 to 0.261, fast 0.229 to 0.293 LSB | met |
-| model_agreement | at most 0.15 LSB | tt, slow, fast, 3 seeds each | model against the extracted core | 0.024 to 0.039 LSB | met |
-| untrimmed_dnl | reported | tt, slow, fast, 3 seeds each | core extracted | 0.220 to 0.817 LSB | reported |
-| sfdr (stretch) | at least 66 dB | tt, slow, fast, 3 seeds each | trimmed model, static transfer | 68.9 to 76.7 dB | met |
-| segment_trim | at most 0.3 LSB | tt, slow, fast | whole circuit, core extracted | tt 0.053, slow 0.188, fast 0.002 LSB (codes 45, 44, 46); at slow 0.0695 LSB (code 43) with 0.5 ns and reltol 1e-4, outside CI | met; the slow figure is pending as a measurement (top_convergence_slow) |
-| function_typical | at most 0.5 LSB | tt, 3 seeds | whole circuit, core extracted | 0.081 to 0.213 LSB | met |
-| function | at most 0.5 LSB | tt, slow, fast | whole circuit, core extracted | 0.002 to 0.188 LSB | met |
-| comparator_offset | sigma at most 1.2 mV | slow, 20 seeds | schematic | 0.668 mV | met |
-| trim_yield | at least 0.95 | slow at -40 C and 105 C, 200 samples each | model, mismatch and noise from leaf schematics | 1.00 at both (worst carry DNL of any sample 0.430 LSB at -40 C and 0.412 LSB at 105 C) | met |
-| settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 2.1, slow 3.3, fast 2.6 ns | met |
-| settling (liltrim_core) | at most 40 ns | tt, slow, fast | core extracted alone with drivers and bias | tt 1.6, slow 7.0, fast 1.8 ns | met |
+| carry_dnl (liltrim_core_rc) | at most 0.5 LSB | tt, slow, fast | core extracted with wire resistance, trim codes from the model on the same netlist | tt 0.048, slow 0.171, fast 0.159 LSB | met |
+| carry_dnl | at most 0.5 LSB | tt, slow, fast, 3 seeds each | core extracted (capacitance only), trim codes from the model | tt 0.158 to 0.224, slow 0.215 to 0.248, fast 0.121 to 0.279 LSB | met |
+| model_agreement | at most 0.15 LSB | tt, slow, fast, 3 seeds each | model against the extracted core | 0.003 to 0.040 LSB | met |
+| untrimmed_dnl | reported | tt, slow, fast, 3 seeds each | core extracted | 0.158 to 0.709 LSB | reported |
+| sfdr (stretch) | at least 66 dB | tt, slow, fast, 3 seeds each | trimmed model, static transfer | 73.7 to 77.0 dB | met |
+| segment_trim | at most 0.3 LSB | tt, slow, fast | whole circuit, core extracted | tt 0.052, slow 0.071, fast 0.003 LSB (codes 45, 43, 46) | met |
+| function_typical | at most 0.5 LSB | tt, 3 seeds | whole circuit, core extracted | 0.087 to 0.194 LSB | met |
+| function | at most 0.5 LSB | tt, slow, fast | whole circuit, core extracted | 0.003 to 0.071 LSB | met |
+| comparator_offset | sigma at most 1.2 mV | slow, 20 seeds | schematic | 0.531 mV | met |
+| trim_yield | at least 0.95 | slow at -40 C and 105 C, 200 samples each | model, mismatch and noise from leaf schematics | 1.00 at both (worst carry DNL of any sample 0.396 LSB at -40 C and 0.380 LSB at 105 C) | met |
+| settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 1.7, slow 2.9, fast 1.8 ns | met |
+| settling (liltrim_core) | at most 40 ns | tt, slow, fast | core extracted alone with drivers and bias | tt 5.0, slow 7.7, fast 1.5 ns | met |
 | top_segment_current | at most 0.15 LSB | slow at -40 C and 105 C | leaf-cell array | 0.016 and 0.037 LSB | met |
-| power | at most 4.5 mW | tt | analog top without the logic, core extracted | 3.79 mW, and 0.29 mW of trim logic from the routed design | met |
-| logic_bench | 0 failures | none | trim logic RTL around the model, Icarus | 0 of 18 cases | met |
+| power | at most 4.5 mW | tt | analog top without the logic, core extracted | 3.88 mW, and 0.29 mW of trim logic from the routed design | met |
+| logic_bench | 0 failures | none | trim logic RTL around the model, Icarus | 0 of 29 cases | met |
 | logic_reset | 0 unknown outputs | none | synthesised netlist of kit cells, Icarus | 0 | met |
-| flow_route, flow_setup, flow_hold, flow_derate | 0, at least 0 ns, at least 0 ns, 5% | slow and fast timing | routed trim logic, stock OpenROAD flow | 0 violations, 13.608 ns, 0.142 ns, 5% | met |
+| flow_route, flow_setup, flow_hold, flow_derate | 0, at least 0 ns, at least 0 ns, 5% | slow and fast timing | routed trim logic, stock OpenROAD flow | 0 violations, 13.595 ns, 0.144 ns, 5% | met |
 
 The project's own rows, from the same run:
 
 | row | limit | corners | source | value | status |
 |---|---|---|---|---|---|
-| full_rise_settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 30.4, slow 58.4, fast 26.9 ns | pending (missed at slow after three attempts) |
-| full_fall_settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 20.3, slow 23.4, fast 18.0 ns | met |
-| comparator_memory | at most 0.02 mV | tt, slow, fast | schematic | tt 0.0038, slow 0.0042, fast 0.0133 mV | met |
-| preamp_gain | at least 12 | tt, slow, fast | schematic | tt 17.3, slow 21.7, fast 14.3 | met |
-| preamp_tau | at most 7 ns | tt, slow, fast | schematic | tt 4.76, slow 5.83, fast 3.92 ns | met |
-| comparator_noise | at most 50 uV | tt, slow, fast | schematic, estimate from .noise | tt 37.6, slow 28.8, fast 48.7 uV | met |
+| full_rise_settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 30.9, slow 41.9, fast 27.4 ns | pending (missed at slow after three attempts) |
+| full_fall_settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 21.3, slow 24.6, fast 18.8 ns | met |
+| model_codes | at most 1 step | tt, slow, fast | segment 8's code stored by the logic on transistors against the model's on the same circuit | 0 at every corner (codes 45, 43, 46) | met |
+| comparator_memory | at most 0.02 mV | tt, slow, fast | schematic | tt 0.0045, slow 0.0041, fast 0.0156 mV | met |
+| preamp_gain | at least 12 | tt, slow, fast at -40 C and 105 C | schematic | 14.3 to 21.7 | met |
+| preamp_tau | at most 7 ns | tt, slow, fast at -40 C and 105 C | schematic | 4.74 to 6.28 ns | met |
+| comparator_noise | at most 50 uV | tt, slow, fast at -40 C and 105 C | schematic, decision noise with the ladders' 1 kOhm and 2 pF at the inputs, estimate from .noise | 31.9 to 44.7 uV | met |
 | corr_step_min, corr_step_max | 0.8 to 1.2 steps | tt, slow, fast | schematic | 0.9996 to 1.0004 steps | met |
 | serial_readout | 0 wrong bits | tt, slow, fast | logic in d_cosim, comparator schematic, trim_sdo after its kit buffer | 0 | met |
 
 The planted faults were all caught: vc_diode_wide (the cascode bias diode drawn at the cascode's own size) by
-top_segment_current, preamp_tail_half (the preamplifier's tail drawn with 16 bias units, which moves the gain
-and the noise that the model takes) by preamp_gain, mean_round_down (the mean of the two searches rounding a
-half down) by logic_bench, and core_unit_swap (a unit of segment 7 wired to segment 3 in the layout script) by
-LVS. The crossings of the ranges, run outside CI, are in doc/crossings.rst. signoff/pending lists what stays open,
-with the reasons.
+top_segment_current, preamp_tail_half (the preamplifier's tail drawn with 20 of its 40 bias units, which moves the
+gain and the noise that the model takes) by preamp_gain, mean_round_down (the mean of the two searches rounding a
+half down) by logic_bench, core_unit_swap (a unit of segment 7 given to segment 3 in the layout script's
+placement) by the script's own centroid check, which stops the build, and first_ladder_row (the first drawing's
+ladder row, with its metal2 return to a star at the row's end and its vout tap on the current-carrying bus) by
+carry_dnl on the resistive extraction, which reads 1.59 LSB on it. The crossings of the ranges, run outside CI,
+are in doc/crossings.rst. signoff/pending lists what stays open, with the reasons.
 
 ## Set-up
 
@@ -89,36 +95,40 @@ make test
 the whole circuit at typical through `signoff sim` and prints its figures (the trimmed code of segment 8, the trim
 error and the 511 to 512 DNL). It takes about 12 minutes. `make test` runs the unit tests of the measurement code
 (`tests: N passed, 0 failed`), the logic bench around the model and the reset test of the synthesised logic in
-Icarus, `signoff run` on every configuration in signoff/ (the last line of each is its verdict), draws the
-datasheet's curves from that run into build/plots, and prints the open items of signoff/pending. `bash .ci/run`
+Icarus, `signoff run` on every configuration in signoff/ at once (each log is printed whole afterwards, and its last
+line is its verdict), draws the datasheet's curves from that run into build/plots, and prints the open items of
+signoff/pending. `bash .ci/run`
 installs the Debian packages that the project uses (make, tcl, gnuplot-nox), checks that the tools are there and
 runs `make test` with an empty home folder. `make crossings` runs the shortest bench of each block at the
-crossings of the specification's ranges (doc/crossings.rst); it is not part of CI.
+crossings of the specification's ranges (doc/crossings.rst), and `make core-rc-high` extracts the core with the
+kit's high-resistance wiring and runs its major-carry row at slow (doc/notes/core_rc.rst); neither is part of CI.
 
 ### CPU time
 
-Each run uses one ngspice thread. The times are minutes of one run in the CI run of commit b0b9b91, taken from
-its run folders with the machine loaded at about eight jobs on eight cores, so they stand for CPU minutes.
+Each run uses one ngspice thread. The times are minutes of one run in the CI run of commit b1e7265, taken from its run
+folders with the machine loaded at eight jobs or more on eight cores, so they stand for CPU minutes.
 
 | bench | what it runs | runs in `signoff run` | CPU per run |
 |---|---|---|---|
-| top | whole circuit with the trim logic in d_cosim: trim of segment 8, then codes 0, 1023, 512, 511, 512 (2.3 us) | 6 | 16.4 min |
-| step | analog top through the clocked path: 0 to 1023, 1023 to 0, 511 to 512, and an 8 us hold of 1023 | 3 | 8.1 min |
-| linearity | model parameters from operating points of the extracted core, the comparator deck, the model's trim, carries on the core | 9 | 2.5 min (5.7 at most) |
-| yield | one model sample: leaf cells in one DC sweep, the comparator deck, the model's trim | 400 | 8 s |
-| comparator | preamplifier and latch, ramps up and down and small inputs after large ones, through kit resistors | 20 at slow, 1 at tt and fast | 1.2 min |
-| readout | full trim in d_cosim against a bench current DAC, real comparator, readout of segment 1 | 3 | 2.9 min |
-| power | analog top at 20 MHz with a changing code | 1 | 2.8 min |
-| flow | stock OpenROAD flow on the trim logic, two threads, and timing of each corner | 1 | 7.0 min (about 10 CPU min) |
-| preamp | gain, time constant and .noise of the preamplifier | 3 | under 0.1 min |
+| top | whole circuit with the trim logic in d_cosim: trim of segment 8, then codes 0, 1023, 512, 511, 512 (2.3 us); 0.5 ns and reltol 1e-4 at slow, 1 ns and 1e-3 elsewhere; the model's trim on the same netlist afterwards | 6 | 16 min at 1 ns (tt, fast and the seeds), 30 min at 0.5 ns (slow), with 0.5 min of model trim in the three runs without mismatch |
+| step | analog top through the clocked path: 0 to 1023, 1023 to 0, 511 to 512, and an 8 us hold of 1023 | 3 | 8.3 min |
+| linearity | model parameters from operating points of the extracted core, the comparator deck, the model's trim, carries on the core | 9 | 4.4 min (6.8 at most) |
+| linearity (liltrim_core_rc) | the same on the resistive extraction, without the untrimmed carries and the slopes | 3, and 3 for the fault | 5.5 min at tt and fast, 12 at slow |
+| yield | one model sample: leaf cells in one DC sweep, the comparator deck, the model's trim | 400 | 9 s |
+| comparator | preamplifier and latch, ramps up and down and small inputs after large ones, through kit resistors | 20 at slow, 1 at tt and fast | 1.1 min |
+| readout | full trim in d_cosim against a bench current DAC, real comparator, readout of segment 1 | 3 | 2.8 min |
+| power | analog top at 20 MHz with a changing code | 1 | 2.9 min |
+| flow | stock OpenROAD flow on the trim logic, two threads, and timing of each corner | 1 | 6.8 min (about 10 CPU min) |
+| preamp | gain, time constant and .noise of the preamplifier | 6 | under 0.1 min |
 | corr_step | one segment's correction codes 28 to 40 on operating points | 3 | under 0.1 min |
 | headroom | array of leaf cells, segment 15 alone and at full scale | 2 | 0.1 min |
-| logic | logic bench around the model and the Icarus reset test | 1 | 0.1 min |
-| core_step | extracted core alone with drivers, bias and correction sources, 511 to 512 | 3 | 3.3 min |
+| logic | logic bench around the model and the Icarus reset test | 1 | 0.2 min |
+| core_step | extracted core alone with drivers, bias and correction sources, 511 to 512 | 3 | 6.0 min |
 
 About six minutes of each top run go to ngspice's expansion of the kit's device subcircuits, which grows faster
 than the number of devices (doc/notes/top_bench_time.rst). Building, DRC, LVS and extraction of the core take
-about 3 CPU minutes. The faults rerun the preamp, logic and headroom benches.
+about 3 CPU minutes, and its resistive extraction about 6 more, once for the configuration and once for its
+fault. The other faults rerun the preamp, logic and headroom benches, and core_unit_swap only the layout script.
 
 ## Tools
 
@@ -141,14 +151,14 @@ each. The `cosim` target checks the port order that the wrapper generates.
 |---|---|
 | xschem/ | leaf cells as xschem schematics |
 | spice/ | the core (the drawn block, and the reference for LVS) and the analog top, hand-written SPICE |
-| layout/ | the Magic script that draws the core and the script that renders its picture |
+| layout/ | the Magic script that draws the core, the one that extracts it in the kit's high-resistance style, and the script that renders its picture |
 | rtl/ | the trim logic and its d_cosim wrapper |
 | model/ | the real-number model of the macro around the trim logic |
 | flow/ | the OpenROAD flow script, settings and constraints of the trim logic |
-| tb/ | ngspice benches, the linearity and yield command benches, the model driver, fixtures, post scripts and the configuration of the crossings |
+| tb/ | ngspice benches, the linearity and yield command benches, the model driver, fixtures, post scripts, and the configurations of the crossings and of the high-resistance extraction |
 | meas/ | measurement code (LSB, DNL, settling, comparator offset, spectrum and SFDR) |
 | tests/ | unit tests, logic tests, test cases and planted faults |
-| signoff/ | the sign-off configurations (the macro, and the drawn core alone), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the macro, the drawn core alone, and the core with its wiring's resistance), the locked limits and the pending list |
 | doc/ | datasheet, design review, crossings, design notes and the script that draws the datasheet's curves |
 
 Two decks are kept for design work and are not sign-off benches: tb/digital_check.spice checks the decoder and a
