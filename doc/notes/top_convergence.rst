@@ -44,10 +44,60 @@ After the equalizer and driver changes
 --------------------------------------
 
 The latch's equalizer became an lvt device and both driver kinds were resized after the check above. In the CI
-run of commit b0b9b91 the kept settings then stored code 44 at slow (searches 43 and 44, the mean rounded up),
-and segment_trim read 0.188 LSB. The same deck at 0.5 ns and reltol 1e-4, run once at slow without mismatch
-through a configuration outside the project, stored 43 (both searches 43) and read 0.0695 LSB, as before the
-changes. The decision that differs is the swapped search's trial 44, which lies about half a step above the
-balance point. Both values meet the 0.3 LSB limit, but at slow the kept settings no longer give a measurement,
-so the item top_convergence_slow stays on the pending list until the bench runs at settings that a further
-halving of the step and tenfold tighter reltol leave unchanged. tt and fast were not checked again.
+run of commit b0b9b91 the settings of the time (1 ns, 1e-3) then stored code 44 at slow (searches 43 and 44, the
+mean rounded up), and segment_trim read 0.188 LSB, where 0.5 ns at reltol 1e-4 stored 43 and read 0.0695 LSB. The
+decision that differs is the swapped search's trial 44, which lies about half a step above the balance point.
+
+The check was therefore run again on that circuit (the analog blocks of commit 3be66bd, core extracted with
+capacitance only), at tt, slow and fast without mismatch, through ``signoff sim`` with a configuration outside the
+project that adds the changed decks as benches. Each setting was run with its step halved and its reltol divided
+by ten.
+
++--------+-------------------------+-------------------------+-------------------------+
+| corner | 1 ns, 1e-3              | 0.5 ns, 1e-4            | 0.25 ns, 1e-5           |
++========+=========================+=========================+=========================+
+| tt     | 45, 0.0531 LSB          | 45, 0.0532 LSB          | 45, 0.0532 LSB          |
++--------+-------------------------+-------------------------+-------------------------+
+| slow   | 44, 0.188 LSB (CI run   | 43, 0.0695 LSB          | 43, 0.0696 LSB          |
+|        | of b0b9b91)             |                         |                         |
++--------+-------------------------+-------------------------+-------------------------+
+| fast   | 46, 0.0017 LSB          | 46, 0.0018 LSB          | 46, 0.0018 LSB          |
++--------+-------------------------+-------------------------+-------------------------+
+
+Each cell gives the stored code of segment 8 and segment_trim. At tt and fast, 1 ns at 1e-3 against 0.5 ns at
+1e-4 gave the same trial codes, input orders and comparator outputs at every falling edge of the trim.
+At 0.5 ns and 1e-4 against 0.25 ns and 1e-5 the trial codes, the stored codes and every decision that the logic
+takes were the same at all three corners. The comparator output differed once, at slow, at the first strobe of
+the overhead cycles, which the logic discards. The figures moved by 0.0001 LSB at most.
+
+The bench therefore runs at 0.5 ns and reltol 1e-4 where the supply is at its low end (the slow corner), and keeps
+1 ns and ngspice's default reltol elsewhere, where the check above shows that halving leaves every decision
+unchanged. It picks the setting from the dc value of its supply source. In the CI run of b1e7265 a top run cost about
+16 CPU minutes at the coarse setting and 30 at the finer one with the machine loaded at eight jobs or more on eight
+cores; the check at 0.25 ns and 1e-5 costs about 50.
+
+On the finished circuit
+-----------------------
+
+The comparator's preamplifier, the ladder row and the start logic changed after that check, so it was run once more
+on the circuit of commit df99c5a, against that commit's CI run (the CI run of b1e7265, on the same circuit, gave
+the same figures and traces), which takes the settings above (1 ns and 1e-3 at tt and fast, 0.5 ns and 1e-4 at
+slow). The same configuration outside the project ran each corner again with its step halved and its reltol divided
+by ten.
+
++--------+---------------------------------+---------------------------------+
+| corner | CI run of df99c5a               | step halved, reltol / 10        |
++========+=================================+=================================+
+| tt     | 45, 0.0518 LSB (1 ns, 1e-3)     | 45, 0.0517 LSB (0.5 ns, 1e-4)   |
++--------+---------------------------------+---------------------------------+
+| slow   | 43, 0.0707 LSB (0.5 ns, 1e-4)   | 43, 0.0707 LSB (0.25 ns, 1e-5)  |
++--------+---------------------------------+---------------------------------+
+| fast   | 46, 0.0032 LSB (1 ns, 1e-3)     | 46, 0.0032 LSB (0.5 ns, 1e-4)   |
++--------+---------------------------------+---------------------------------+
+
+At tt the trace of trial codes, input orders and comparator outputs was the same at every falling edge. At fast the
+trial codes and input orders were the same, and the comparator output differed once, at the second falling edge, in
+the overhead cycles before the first trial, which the logic discards. At slow the trial codes and input orders were
+the same, and the comparator output differed once, at the third falling edge, also in the overhead cycles. The
+model's trim on the same netlists puts segment 8's balance point at code 45.19 at tt, 43.61 at slow and 46.44 at
+fast, so no trial code lies closer to it than 0.19 step.
