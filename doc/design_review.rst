@@ -286,7 +286,8 @@ and ran tester sequences against the logic in Icarus. The table keeps each faili
      - costs margin
      - The layout note gives the wire arithmetic at the high values, and make core-rc-high extracts with the kit's
        high-resistance style and reruns the row at slow.
-     - doc/notes/core_layout.rst; doc/notes/core_rc.rst
+     - doc/notes/core_layout.rst; the make target's result is not recorded yet and stands on the pending list
+       (doc/notes/core_rc.rst)
    * - 36
      - trim_start raised with test_mode and skewed across a clk edge was lost in the synchroniser while the logic
        was still in reset, and a pulse shorter than one clk period was never seen.
