@@ -332,8 +332,8 @@ and ran tester sequences against the logic in Icarus. The table keeps each faili
      - The model accepted a parameter file that lacked a scalar, its output block did not see the arrays that its
        functions read, and the yield bench wrote segment 1's slope as zero.
      - minor
-     - A missing scalar is fatal, the output block is always_comb, and segment 1's slope is read over the span to
-       segment 4's carry.
+     - A missing scalar is fatal, the output block is always_comb, and segments 1 to 3 read their slope over the
+       span to segment 4's carry.
      - tests/model.test; trim_yield
    * - 43
      - The analog top's wire estimates still said that the core was not drawn.

@@ -56,8 +56,8 @@ set trim_level [lindex $replica_levels 5]
 # | 1 to 6  | correction bit state - 1 of every segment alone                     |
 # | 7       | segments at their carry levels, LSB cells on the main ladder        |
 # | 8 to 13 | test current into node state - 8 of both ladders                    |
-# Segment k's level for its slope: its carry, or for segment 1, whose carry lies at the trim
-# level, that of segment 4
+# Segment k's level for its slope: its carry, but never below segment 4's, because segment 1's
+# carry lies at the trim level and would read no slope
 proc carry_level {k} {
     global unit
     return [expr {max($k, 4) * 64 * $unit / 32 * 1000.0}]
