@@ -97,13 +97,13 @@ metal3 and metal4 +19%, via1 x3.3, via2 and via3 x2.35) by layout/extract_high.t
 through tb/core_rc_high.toml. It is not part of CI.
 
 The extraction takes about 6 minutes and gives 180,166 resistors on 117,000 nodes, against 21,327 in the default
-style. Its result at slow is not recorded yet. The first run read the array as separate operating points and
-stopped at the bench's 30-minute limit, because every ``op`` restart costs about 2 minutes on that netlist. With
-the array read as one sweep, a run on the finished drawing read the whole array in about 5.5 minutes, but its
-carries still took an operating point each and it stopped at the same limit. The bench now reads the carries as a
-sweep too, in rising order of code, with a limit of 150 minutes, and its last run had read 13 of the array's 54
-states after 11 CPU minutes, with dynamic gmin stepping at 10 of them, when the session's time ran out. The sweep
-of both decks was checked on the first drawing's default-style extraction at tt, outside CI: it read the row as
-1.5885 LSB, against 1.5884 LSB with separate operating points, and took 8 CPU minutes against 5. Until it is
+style. Its result at slow is not recorded yet. A first run, on the first drawing with separate operating points,
+was stopped by hand after 16 minutes, because every ``op`` restart costs about 2 minutes on that netlist. With the
+array read as one sweep, a run on the finished drawing read the whole array in about 5.5 minutes, but its carries
+still took an operating point each and it stopped at the bench's 30-minute limit. The bench now reads the carries
+as a sweep too, in rising order of code, with a limit of 150 minutes, and its last run had read 13 of the array's
+54 states after 11 CPU minutes, with dynamic gmin stepping at 10 of them, when the session's time ran out. The
+sweep of both decks was checked on the first drawing's default-style extraction at tt, outside CI: it read the row
+as 1.5885 LSB, against 1.5884 LSB with separate operating points, and took 8 CPU minutes against 5. Until it is
 recorded, the high-resistance case rests on the arithmetic of doc/notes/core_layout.rst: the return bus costs at
 most 0.018 LSB with the kit's high-resistance metal, and a nodal model of every lead gives -0.003 LSB.
