@@ -10,9 +10,10 @@ set test_current 50e-6
 # Modes: none for the macro's rows; carry for a configuration that lists only the core, whose
 # decks include the other blocks' schematics and read only what the trimmed carries need;
 # codes for the top bench, which compares the model's code of segment 8 with the one that
-# the logic stored on the same circuit, deliberate offset included.
+# the logic stored on the same circuit, deliberate offset included; hold for a part trimmed
+# at the tester's 27 C and 1.8 V and converting at the run's temperature and supply.
 set mode [lindex $argv 0]
-if {$mode ni {"" carry codes}} {
+if {$mode ni {"" carry codes hold}} {
     puts stderr "linearity: unknown mode '$mode'"
     exit 1
 }
@@ -95,7 +96,7 @@ proc deck_head {title} {
         append core " core_cs$k"
     }
     append core " vb vc vdd 0 liltrim_core"
-    set lines [list "* $title" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+    set lines [list "* $title" ".include $bench::header" ".include $env(SIGNOFF_NETLIST)"]
     foreach path $schematics {
         lappend lines ".include $path"
     }
@@ -212,6 +213,13 @@ proc sweep_deck {lines} {
 }
 
 # Array readings: ladders, segments, correction bits, LSB cells, dummy, untrimmed carries
+if {$mode eq "hold"} {
+    if {[catch {set bench::header [bench::trim_header $env(SIGNOFF_HEADER) [file join $dir trim_header.spice]]} message]} {
+        puts stderr "linearity: $message"
+        exit 1
+    }
+    puts "linearity: trim at $bench::trim_temp C and $bench::trim_vdd V"
+}
 set lines [deck_head "Liltrim array readings"]
 lappend lines {*}[dump_lines]
 for {set k 1} {$k <= 15} {incr k} {
@@ -464,7 +472,11 @@ if {$mode eq "codes"} {
     exit 0
 }
 
-# Carries on transistors with the model's codes
+# Carries on transistors with the model's codes, at the run's own conditions
+set bench::header $env(SIGNOFF_HEADER)
+if {$mode eq "hold"} {
+    puts "linearity: carries held at $env(SIGNOFF_TEMP) C and $env(SIGNOFF_VDD) V"
+}
 set lines [deck_head "Liltrim carries with the model's trim codes"]
 dict for {segment code} $codes {
     lappend lines {*}[corr_lines $segment $code]
@@ -498,8 +510,22 @@ foreach code [bench::carry_codes] {
 set dnl(trimmed) [bench::carry_dnl $transistor_levels(trimmed)]
 set model_dnl(trimmed) [bench::carry_dnl [bench::levels [dict get $model transfer trimmed]]]
 
-# Report what the ladders share in trim
+# Report the held part's carries against the model's at the trim
 set lsb [dac::lsb [dict get $transistor_levels(trimmed) 0] [dict get $transistor_levels(trimmed) 1023]]
+if {$mode eq "hold"} {
+    for {set k 1} {$k <= 15} {incr k} {
+        puts [format "linearity: carry %2d code %2d  held %7.3f  model at the trim %7.3f LSB" \
+            $k [dict get $codes $k] [lindex $dnl(trimmed) $k-1] [lindex $model_dnl(trimmed) $k-1]]
+    }
+    for {set k 1} {$k <= 15} {incr k} {
+        puts [format "trim_code_%d = %d" $k [dict get $codes $k]]
+    }
+    puts [format "full_scale_v = %.5f" [expr {[dict get $transistor_levels(trimmed) 1023] - [dict get $transistor_levels(trimmed) 0]}]]
+    puts [format "dnl_held_lsb = %.4f" [expr {abs([dac::worst $dnl(trimmed)])}]]
+    exit 0
+}
+
+# Report what the ladders share in trim
 puts [format "linearity: replica lifts vout by %.4f mV, segment 8 lifts vref by %.4f mV" \
     [expr {1e3 * ([get reference_main] - [get base_main])}] [expr {1e3 * ([get segment_ref_8] - [get base_ref])}]]
 for {set k 1} {$k <= 15} {incr k} {

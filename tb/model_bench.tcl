@@ -5,6 +5,31 @@ namespace eval bench {}
 set bench::root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $bench::root meas dac.tcl]
 
+# Simulator header of the decks: the run's own, or the trim's in a held-trim bench
+set bench::header [expr {[info exists env(SIGNOFF_HEADER)] ? $env(SIGNOFF_HEADER) : ""}]
+
+# Conditions of the production trim on the tester
+set bench::trim_temp 27
+set bench::trim_vdd 1.8
+
+# Copy a run's header with the trim's temperature and supply, keeping its process, passives and seed
+proc bench::trim_header {header path} {
+    set handle [open $header r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set temps [lsearch -all -regexp $lines {^\.temp\s}]
+    set supplies [lsearch -all -regexp $lines {^\.param vdd\s*=}]
+    if {[llength $temps] != 1 || [llength $supplies] != 1} {
+        error "trim header: $header has [llength $temps] .temp and [llength $supplies] vdd lines, not one each"
+    }
+    lset lines [lindex $temps 0] ".temp $bench::trim_temp"
+    lset lines [lindex $supplies 0] ".param vdd=$bench::trim_vdd"
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
 # Mismatch seed of this run, 0 where the run has none
 proc bench::seed {} {
     global env
@@ -111,15 +136,15 @@ set bench::includes {}
 proc bench::comparator_lines {level} {
     global env
     return [list "* Liltrim comparator at one seed" \
-        ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
+        ".include $bench::header" ".include $env(SIGNOFF_NETLIST)" \
         {*}[lmap path $bench::includes {string cat ".include " $path}] \
         ".option num_threads=1 sparse" "vdd vdd 0 {vdd}" {*}[bench::comparator_circuit $level] \
         ".control" "set num_threads=1" {*}[bench::comparator_control $level] ".endc" ".end"]
 }
 
 # Offset and noise of the comparator at this seed
-proc bench::comparator {dir level} {
-    set log [bench::ngspice $dir comparator [bench::comparator_lines $level]]
+proc bench::comparator {dir level {name comparator}} {
+    set log [bench::ngspice $dir $name [bench::comparator_lines $level]]
     return [bench::comparator_values [bench::readings $log] $log]
 }
 
@@ -159,19 +184,27 @@ proc bench::write_parameters {path parameters} {
 }
 
 # Run the model: full trim, readout, write-back, untrimmed and trimmed transfers
-proc bench::model {dir parameters} {
+# With held codes the model skips its trim and converts with those codes, as a part trimmed
+# elsewhere does. The image is compiled once a run folder.
+proc bench::model {dir parameters {held {}}} {
     set root $bench::root
     set image [file join $dir model.vvp]
-    puts "bench: compiling the model"
-    file delete -force $image
-    if {[catch {exec iverilog -g2012 -o $image [file join $root rtl liltrim_trim.sv] \
-            [file join $root model liltrim_model.sv] [file join $root tb model_run.sv] 2>@1} message]
-            || ![file exists $image]} {
-        error "model: iverilog failed: $message"
+    if {![file exists $image]} {
+        puts "bench: compiling the model"
+        if {[catch {exec iverilog -g2012 -o $image [file join $root rtl liltrim_trim.sv] \
+                [file join $root model liltrim_model.sv] [file join $root tb model_run.sv] 2>@1} message]
+                || ![file exists $image]} {
+            file delete -force $image
+            error "model: iverilog failed: $message"
+        }
+    }
+    set arguments [list +liltrim_params=$parameters]
+    if {[llength $held] > 0} {
+        lappend arguments +liltrim_codes=[bench::code_word $held]
     }
     puts "bench: running the model"
-    set log [file join $dir model.log]
-    if {[catch {exec vvp -n $image +liltrim_params=$parameters > $log 2>@1}]} {
+    set log [file rootname $parameters].log
+    if {[catch {exec vvp -n $image {*}$arguments > $log 2>@1}]} {
         error "model: simulation failed, see $log"
     }
     set codes [dict create]
@@ -201,14 +234,31 @@ proc bench::model {dir parameters} {
     return [dict create codes $codes transfer $transfer]
 }
 
-# Trim with the model from the array's parameters and the comparator at this seed
-proc bench::trim {dir parameters comparator seed} {
+# Trim codes of the fifteen segments as the hex word of trim_code, segment k at bits 6k-1 to 6k-6
+proc bench::code_word {codes} {
+    set word 0
+    for {set k 1} {$k <= 15} {incr k} {
+        if {![dict exists $codes $k]} {
+            error "model: no held code for segment $k"
+        }
+        set code [dict get $codes $k]
+        if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+            error "model: held code '$code' of segment $k is not a 6-bit code"
+        }
+        set word [expr {$word | ($code << (6 * ($k - 1)))}]
+    }
+    return [format %023llx $word]
+}
+
+# Trim with the model from the array's parameters and the comparator at this seed, or convert
+# with held codes
+proc bench::trim {dir parameters comparator seed {name model} {held {}}} {
     dict set parameters comparator_offset [dict get $comparator comparator_offset]
     dict set parameters comparator_noise [dict get $comparator comparator_noise]
     dict set parameters noise_seed [expr {$seed + 1}]
-    set path [file join $dir model.params]
+    set path [file join $dir $name.params]
     bench::write_parameters $path $parameters
-    return [bench::model $dir $path]
+    return [bench::model $dir $path $held]
 }
 
 # DNL of the fifteen major carries from a list of levels by code

@@ -22,6 +22,7 @@ module model_run;
 
   logic [BITS-1:0] stream;
   logic [BITS-1:0] written;
+  logic [BITS-1:0] held;
   int              cycles;
 
   liltrim_model dut (
@@ -54,6 +55,18 @@ module model_run;
     // Convert with every correction code at mid-scale
     $display("model: untrimmed transfer");
     transfer("untrimmed");
+
+    // Convert with codes trimmed elsewhere, as a part trimmed at another temperature
+    if ($value$plusargs("liltrim_codes=%h", held)) begin
+      for (int k = 1; k <= SEGMENTS; k++)
+        $display("code %0d %0d", k, held[(k - 1) * WIDTH +: WIDTH]);
+      @(negedge clk) trim_code = held;
+      repeat (2) @(negedge clk);
+      $display("model: transfer with held codes");
+      transfer("trimmed");
+      $display("model: done");
+      $finish;
+    end
 
     // Start a full trim
     @(negedge clk) test_mode = 1'b1;

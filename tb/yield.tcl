@@ -66,7 +66,7 @@ proc carry_level {k} {
 proc window {state} {
     return "u(v(state) - [expr {$state - 0.5}]) * u([expr {$state + 0.5}] - v(state))"
 }
-set lines [list "* Liltrim yield sample" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
+set lines [list "* Liltrim yield sample" ".include HEADER" ".include $env(SIGNOFF_NETLIST)" \
     ".option num_threads=1 klu" "vsupply vdd 0 {vdd}" "vstate state 0 0" \
     "iibias ibias 0 25u" "ribias ibias 0 10meg" "xbias ibias vb vc vdd 0 liltrim_bias" \
     "bgm gm 0 v = {vdd} * (1 - [window 7])" "bga ga 0 v = {vdd} * [window 7]" \
@@ -109,74 +109,99 @@ for {set j 0} {$j < 6} {incr j} {
 lappend lines {*}[bench::reading dummy [at i(vrepd) 0]]
 lappend lines ".endc" ".end"
 
-puts "yield: sample $seed at $env(SIGNOFF_TEMP) C in $dir"
+# Readings and comparator of this sample under one header
+# The deck is the same at both conditions, so the sample's mismatch is drawn alike.
+proc sample {header name} {
+    global dir lines trim_level
+    set bench::header $header
+    set values [bench::readings [bench::ngspice $dir $name [lreplace $lines 1 1 ".include $header"]]]
+    return [list $values [bench::comparator $dir $trim_level ${name}_comparator]]
+}
+puts "yield: sample $seed at $env(SIGNOFF_TEMP) C, and at the trim's $bench::trim_temp C and $bench::trim_vdd V, in $dir"
 if {[catch {
-    set values [bench::readings [bench::ngspice $dir sample $lines]]
-    set comparator [bench::comparator $dir $trim_level]
+    lassign [sample $env(SIGNOFF_HEADER) sample] values comparator
+    lassign [sample [bench::trim_header $env(SIGNOFF_HEADER) [file join $dir trim_header.spice]] sample_trim] \
+        trim_values trim_comparator
 } message]} {
     puts stderr "yield: $message"
     exit 1
 }
 set spice_ms [expr {[clock milliseconds] - $start}]
 
-# Model parameters
-proc get {name} {
-    global values
+# One reading of a condition's sweep
+proc reading {values name} {
     if {![dict exists $values $name]} {
-        puts stderr "yield: no reading $name"
-        exit 1
+        error "no reading $name"
     }
     return [dict get $values $name]
 }
-set parameters [dict create]
-foreach name {segment_current segment_level segment_slope correction_bit correction_transfer segment_cross
-        lsb_current main_transfer replica_transfer} {
-    dict set parameters $name {}
-}
 
+# Model parameters from one condition's readings
 # The leaf cells drive separate bench ladders, which share no wiring, so a segment's
 # correction reaches vout through the top node's transfer and neither ladder lifts the other
-set top_transfer [expr {[get main_5] / $test_current}]
-for {set k 1} {$k <= 15} {incr k} {
-    set level [carry_level $k]
-    dict lappend parameters correction_transfer $k $top_transfer
-    dict lappend parameters segment_cross $k 0.0
-    dict lappend parameters segment_current $k [get segment_$k]
-    dict lappend parameters segment_level $k $trim_level
-    dict lappend parameters segment_slope $k [expr {([get segment_carry_$k] - [get segment_$k]) / ($level - $trim_level)}]
-    for {set bit 0} {$bit < 6} {incr bit} {
-        dict lappend parameters correction_bit [expr {6 * ($k - 1) + $bit}] [expr {[get bit_${k}_$bit] - [get corr0_$k]}]
+proc parameters {values} {
+    global test_current trim_level main_levels
+    set parameters [dict create]
+    foreach name {segment_current segment_level segment_slope correction_bit correction_transfer segment_cross
+            lsb_current main_transfer replica_transfer} {
+        dict set parameters $name {}
     }
+    set top_transfer [expr {[reading $values main_5] / $test_current}]
+    for {set k 1} {$k <= 15} {incr k} {
+        set level [carry_level $k]
+        set current [reading $values segment_$k]
+        dict lappend parameters correction_transfer $k $top_transfer
+        dict lappend parameters segment_cross $k 0.0
+        dict lappend parameters segment_current $k $current
+        dict lappend parameters segment_level $k $trim_level
+        dict lappend parameters segment_slope $k [expr {([reading $values segment_carry_$k] - $current) / ($level - $trim_level)}]
+        for {set bit 0} {$bit < 6} {incr bit} {
+            dict lappend parameters correction_bit [expr {6 * ($k - 1) + $bit}] \
+                [expr {[reading $values bit_${k}_$bit] - [reading $values corr0_$k]}]
+        }
+    }
+    set section 0.0
+    set section_carry 0.0
+    for {set j 0} {$j < 6} {incr j} {
+        dict lappend parameters lsb_current $j [reading $values lsb_$j]
+        dict lappend parameters main_transfer $j [expr {[reading $values main_$j] / $test_current}]
+        dict lappend parameters replica_transfer $j [expr {[reading $values replica_$j] / $test_current}]
+        set weight [expr {pow(2, $j)}]
+        set section [expr {$section + $weight * [reading $values lsb_$j]}]
+        set section_carry [expr {$section_carry + $weight * [reading $values lsb_carry_$j]}]
+    }
+    set top_carry [lindex $main_levels 5]
+    dict set parameters lsb_level $trim_level
+    dict set parameters lsb_slope [expr {($section_carry / $section - 1) / ($top_carry - $trim_level)}]
+    dict set parameters dummy_current [reading $values dummy]
+    dict set parameters replica_cross 0.0
+    return $parameters
 }
-set section 0.0
-set section_carry 0.0
-for {set j 0} {$j < 6} {incr j} {
-    dict lappend parameters lsb_current $j [get lsb_$j]
-    dict lappend parameters main_transfer $j [expr {[get main_$j] / $test_current}]
-    dict lappend parameters replica_transfer $j [expr {[get replica_$j] / $test_current}]
-    set weight [expr {pow(2, $j)}]
-    set section [expr {$section + $weight * [get lsb_$j]}]
-    set section_carry [expr {$section_carry + $weight * [get lsb_carry_$j]}]
-}
-set top_carry [lindex $main_levels 5]
-dict set parameters lsb_level $trim_level
-dict set parameters lsb_slope [expr {($section_carry / $section - 1) / ($top_carry - $trim_level)}]
-dict set parameters dummy_current [get dummy]
-dict set parameters replica_cross 0.0
 
-# Model trim
-if {[catch {set model [bench::trim $dir $parameters $comparator $seed]} message]} {
+# Model trim at this condition, and the part trimmed at the tester's conditions converting here
+if {[catch {
+    set parameters [parameters $values]
+    set model [bench::trim $dir $parameters $comparator $seed]
+    set trim_model [bench::trim $dir [parameters $trim_values] $trim_comparator $seed model_trim]
+    set held [bench::trim $dir $parameters $comparator $seed model_held [dict get $trim_model codes]]
+} message]} {
     puts stderr "yield: $message"
     exit 1
 }
 set dnl [bench::carry_dnl [bench::levels [dict get $model transfer trimmed]]]
 set worst [expr {abs([dac::worst $dnl])}]
+set held_dnl [bench::carry_dnl [bench::levels [dict get $held transfer trimmed]]]
+set held_worst [expr {abs([dac::worst $held_dnl])}]
 
 puts [format "yield: trimmed carry DNL %s" [join [lmap value $dnl {format %.3f $value}] " "]]
 puts [format "yield: codes %s" [join [dict values [dict get $model codes]] " "]]
+puts [format "yield: held carry DNL %s" [join [lmap value $held_dnl {format %.3f $value}] " "]]
+puts [format "yield: codes trimmed at %s C %s" $bench::trim_temp [join [dict values [dict get $trim_model codes]] " "]]
 puts [format "yield: ngspice %.1f s, whole sample %.1f s" [expr {$spice_ms / 1000.0}] \
     [expr {([clock milliseconds] - $start) / 1000.0}]]
 puts [format "comparator_offset_mv = %.4f" [expr {1e3 * [dict get $comparator comparator_offset]}]]
 puts [format "comparator_noise_uv = %.2f" [expr {1e6 * [dict get $comparator comparator_noise]}]]
 puts [format "worst_carry_dnl_lsb = %.4f" $worst]
 puts [format "carry_pass = %d" [expr {$worst <= 0.5}]]
+puts [format "worst_held_carry_dnl_lsb = %.4f" $held_worst]
+puts [format "carry_pass_held = %d" [expr {$held_worst <= 0.5}]]

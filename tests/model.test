@@ -101,4 +101,34 @@ test model-garbled {a line whose value is not a number fails} -body {
     refused [nominal] "lsb_level low\n"
 } -match glob -result {*unreadable line*}
 
+# Transfer of the model with held codes
+proc held {parameters codes} {
+    set dir [file join $::work model_[incr ::run]]
+    file mkdir $dir
+    set path [file join $dir model.params]
+    bench::write_parameters $path $parameters
+    return [bench::model $dir $path $codes]
+}
+proc held_codes {args} {
+    set result [dict create]
+    for {set k 1} {$k <= 15} {incr k} {
+        dict set result $k 32
+    }
+    foreach {k code} $args {
+        dict set result $k $code
+    }
+    return $result
+}
+
+test model-held-known {segment 1 held at 36 gives 56 + 9 LSB at code 64, segment 2 at 28 adds 56 + 7} -body {
+    set model [held [nominal] [held_codes 1 36 2 28]]
+    set levels [dict get $model transfer trimmed]
+    list [dict get $model codes 1] [dict get $model codes 2] [format %.8f [lindex $levels 64]] \
+        [format %.8f [expr {[lindex $levels 128] - [lindex $levels 64]}]]
+} -result {36 28 0.05078125 0.04921875}
+
+test model-held-garbled {a held code outside 0 to 63 fails before the model runs} -body {
+    held [nominal] [held_codes 4 70]
+} -returnCodes error -match glob -result {*segment 4 is not a 6-bit code*}
+
 cleanupTests

@@ -91,4 +91,45 @@ test seed-garbled {a seed that is not an integer fails} -body {
     bench::seed
 } -returnCodes error -match glob -result {*not an integer*}
 
+# Header of the trim's conditions
+set run_header "* ss\n.include models.spice\n.option seed=3\n.temp -40\n.param vdd=1.62\n"
+test trim-header-known {the trim header takes 27 C and 1.8 V and keeps the rest} -body {
+    set path [bench::trim_header [makeFile $run_header run_header.spice] [file join [temporaryDirectory] trim_known.spice]]
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    file delete $path
+    string trim $text
+} -result "* ss\n.include models.spice\n.option seed=3\n.temp 27\n.param vdd=1.8"
+test trim-header-no-supply {a header without a vdd line fails} -body {
+    bench::trim_header [makeFile "* ss\n.temp -40\n" run_no_supply.spice] [file join [temporaryDirectory] trim_no_supply.spice]
+} -returnCodes error -match glob -result {*1 .temp and 0 vdd lines*}
+test trim-header-two-temps {a header with two .temp lines fails} -body {
+    bench::trim_header [makeFile "$run_header.temp 105\n" run_two_temps.spice] [file join [temporaryDirectory] trim_two.spice]
+} -returnCodes error -match glob -result {*2 .temp and 1 vdd lines*}
+
+# Held codes as the trim_code word
+proc codes {args} {
+    set result [dict create]
+    for {set k 1} {$k <= 15} {incr k} {
+        dict set result $k 0
+    }
+    foreach {k code} $args {
+        dict set result $k $code
+    }
+    return $result
+}
+test code-word-first {segment 1 at code 1 sets bit 0} -body {
+    bench::code_word [codes 1 1]
+} -result 00000000000000000000001
+test code-word-last {segment 15 at code 63 sets bits 84 to 89, segment 2 at code 32 bit 11} -body {
+    bench::code_word [codes 15 63 2 32]
+} -result 3f000000000000000000800
+test code-word-range {a code of 64 fails} -body {
+    bench::code_word [codes 8 64]
+} -returnCodes error -match glob -result {*segment 8 is not a 6-bit code*}
+test code-word-missing {a missing segment fails} -body {
+    bench::code_word [dict remove [codes] 9]
+} -returnCodes error -match glob -result {*no held code for segment 9*}
+
 cleanupTests
