@@ -33,15 +33,23 @@ preamp_gain             >= 12       14.12        16.97        13.92        17.84
 preamp_tau (ns)         <= 7        5.22         6.27         5.16         6.48         met
 comparator_noise (uV)   <= 50       44.7         42.1         45.2         41.6         met
 comparator_memory (mV)  <= 0.02     0.0032       0.0054       0.0020       0.0089       met
-top_segment_current     <= 0.15     0.016        0.087        0.014        0.117        met
+top_segment_current     <= 0.15     0.016        0.085        0.014        0.124        met
 (LSB, worst of two
 temperatures)
-corr_step_min (step)    >= 0.8      0.9994       0.9998       0.9952       0.9999       met
-corr_step_max (step)    <= 1.2      1.0007       1.0002       1.0042       1.0004       met
+corr_step_min (step)    >= 0.8      0.9992       0.9998       0.9988       0.9997       met
+corr_step_max (step)    <= 1.2      1.0005       1.0002       1.0008       1.0001       met
+held_carry_dnl (LSB,    <= 0.5      0.186        0.229        0.187        0.229        met
+worst of four)
 full_fall_settling (ns) <= 40       16.5         24.2         17.5         23.9         met
 full_rise_settling (ns) <= 40       16.9         70.4         24.9         36.9         missed
 settling (ns)           <= 40       60.8         9.3          2.7          6.0          see below
 ======================= =========== ============ ============ ============ ============ =========
+
+The headroom, corr_step and held_carry_dnl rows were run again after the correction legs took their gate from
+vbc (doc/notes/held_trim.rst). held_carry_dnl (``signoff sim tb/crossings.toml hold --at temp=-40,105 --at vdd=1.62,1.98 --samples 0``) holds a
+trim at 27 C and 1.8 V, so its runs take each crossing's
+process and passives at -40 and 105 C and at 1.62 and 1.98 V and give the worst of the four, and the two pairs of
+crossings with the same process and passives read alike. The other rows were not run again after that change.
 
 The preamplifier rows come from the preamplifier as redesigned for its decision noise, run at -40 C and 105 C at
 each crossing, and give the worse of the two. The noise is the decision noise with the ladders' 1 kOhm and 2 pF

@@ -6,7 +6,7 @@ second reading of the plan added cases 10 to 13. Nothing was simulated in either
 the review of the first cut, which read its netlists, benches and pending list, a CI run of it and a trace of the
 trim at slow. Cases 28 to 43 come from the review of the built specification, which extracted the drawn core with
 its wiring's resistance, ran DC carries and trims on it, solved that network against the linearity bench's method
-and ran tester sequences against the logic in Icarus. The table keeps each failing case, its severity, the fix taken and the test or run that covers it.
+and ran tester sequences against the logic in Icarus. Case 44 comes from a trim held over temperature. The table keeps each failing case, its severity, the fix taken and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -340,3 +340,9 @@ and ran tester sequences against the logic in Icarus. The table keeps each faili
      - minor
      - Only the estimates for routes outside the drawn core are kept, and their comment says so.
      - spice/liltrim_analog.spice
+   * - 44
+     - Trimmed at 27 C and 1.8 V and held, carries reach 0.565 LSB at slow and -40 C and 10 of 200 model samples
+       pass. The correction legs drift against the units.
+     - blocks trim_yield
+     - Leg gates from a diode of leg geometry.
+     - held_carry_dnl, held_trim_yield

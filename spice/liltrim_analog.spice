@@ -48,24 +48,24 @@ xcore vout vref go1 gd1 go2 gd2 go3 gd3 go4 gd4 go5 gd5 go6 gd6 go7 gd7 go8 gd8 
 + rep_n dump_n cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 vb vc vdd vss liltrim_core
 
 * correction sources; segment k takes k(6k-6) to k(6k-1), MSB last
-xcorr1 cs1 vss k0 k1 k2 k3 k4 k5 vb vdd vss liltrim_corr
-xcorr2 cs2 vss k6 k7 k8 k9 k10 k11 vb vdd vss liltrim_corr
-xcorr3 cs3 vss k12 k13 k14 k15 k16 k17 vb vdd vss liltrim_corr
-xcorr4 cs4 vss k18 k19 k20 k21 k22 k23 vb vdd vss liltrim_corr
-xcorr5 cs5 vss k24 k25 k26 k27 k28 k29 vb vdd vss liltrim_corr
-xcorr6 cs6 vss k30 k31 k32 k33 k34 k35 vb vdd vss liltrim_corr
-xcorr7 cs7 vss k36 k37 k38 k39 k40 k41 vb vdd vss liltrim_corr
-xcorr8 cs8 vss k42 k43 k44 k45 k46 k47 vb vdd vss liltrim_corr
-xcorr9 cs9 vss k48 k49 k50 k51 k52 k53 vb vdd vss liltrim_corr
-xcorr10 cs10 vss k54 k55 k56 k57 k58 k59 vb vdd vss liltrim_corr
-xcorr11 cs11 vss k60 k61 k62 k63 k64 k65 vb vdd vss liltrim_corr
-xcorr12 cs12 vss k66 k67 k68 k69 k70 k71 vb vdd vss liltrim_corr
-xcorr13 cs13 vss k72 k73 k74 k75 k76 k77 vb vdd vss liltrim_corr
-xcorr14 cs14 vss k78 k79 k80 k81 k82 k83 vb vdd vss liltrim_corr
-xcorr15 cs15 vss k84 k85 k86 k87 k88 k89 vb vdd vss liltrim_corr
+xcorr1 cs1 vss k0 k1 k2 k3 k4 k5 vbc vdd vss liltrim_corr
+xcorr2 cs2 vss k6 k7 k8 k9 k10 k11 vbc vdd vss liltrim_corr
+xcorr3 cs3 vss k12 k13 k14 k15 k16 k17 vbc vdd vss liltrim_corr
+xcorr4 cs4 vss k18 k19 k20 k21 k22 k23 vbc vdd vss liltrim_corr
+xcorr5 cs5 vss k24 k25 k26 k27 k28 k29 vbc vdd vss liltrim_corr
+xcorr6 cs6 vss k30 k31 k32 k33 k34 k35 vbc vdd vss liltrim_corr
+xcorr7 cs7 vss k36 k37 k38 k39 k40 k41 vbc vdd vss liltrim_corr
+xcorr8 cs8 vss k42 k43 k44 k45 k46 k47 vbc vdd vss liltrim_corr
+xcorr9 cs9 vss k48 k49 k50 k51 k52 k53 vbc vdd vss liltrim_corr
+xcorr10 cs10 vss k54 k55 k56 k57 k58 k59 vbc vdd vss liltrim_corr
+xcorr11 cs11 vss k60 k61 k62 k63 k64 k65 vbc vdd vss liltrim_corr
+xcorr12 cs12 vss k66 k67 k68 k69 k70 k71 vbc vdd vss liltrim_corr
+xcorr13 cs13 vss k72 k73 k74 k75 k76 k77 vbc vdd vss liltrim_corr
+xcorr14 cs14 vss k78 k79 k80 k81 k82 k83 vbc vdd vss liltrim_corr
+xcorr15 cs15 vss k84 k85 k86 k87 k88 k89 vbc vdd vss liltrim_corr
 
 * bias
-xbias ibias vb vc vdd vss liltrim_bias
+xbias ibias vb vc vbc vdd vss liltrim_bias
 
 * calibration comparator
 xpre vout vref swap cmp_en vb pre_p pre_n vdd vss liltrim_preamp

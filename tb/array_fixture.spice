@@ -5,7 +5,7 @@
 * bench bias sink, 10 MOhm source resistance
 iibias ibias 0 25u
 ribias ibias 0 10meg
-xbias ibias vb vc vdd 0 liltrim_bias
+xbias ibias vb vc vbc vdd 0 liltrim_bias
 
 cload vout 0 2p
 
@@ -55,21 +55,21 @@ vrep_n rep_n 0 {vdd}
 vdump_n dump_n 0 0
 
 * correction sources at code 32
-xcorr1 cs1 0 k0 k1 k2 k3 k4 k5 vb vdd 0 liltrim_corr
-xcorr2 cs2 0 k6 k7 k8 k9 k10 k11 vb vdd 0 liltrim_corr
-xcorr3 cs3 0 k12 k13 k14 k15 k16 k17 vb vdd 0 liltrim_corr
-xcorr4 cs4 0 k18 k19 k20 k21 k22 k23 vb vdd 0 liltrim_corr
-xcorr5 cs5 0 k24 k25 k26 k27 k28 k29 vb vdd 0 liltrim_corr
-xcorr6 cs6 0 k30 k31 k32 k33 k34 k35 vb vdd 0 liltrim_corr
-xcorr7 cs7 0 k36 k37 k38 k39 k40 k41 vb vdd 0 liltrim_corr
-xcorr8 cs8 0 k42 k43 k44 k45 k46 k47 vb vdd 0 liltrim_corr
-xcorr9 cs9 0 k48 k49 k50 k51 k52 k53 vb vdd 0 liltrim_corr
-xcorr10 cs10 0 k54 k55 k56 k57 k58 k59 vb vdd 0 liltrim_corr
-xcorr11 cs11 0 k60 k61 k62 k63 k64 k65 vb vdd 0 liltrim_corr
-xcorr12 cs12 0 k66 k67 k68 k69 k70 k71 vb vdd 0 liltrim_corr
-xcorr13 cs13 0 k72 k73 k74 k75 k76 k77 vb vdd 0 liltrim_corr
-xcorr14 cs14 0 k78 k79 k80 k81 k82 k83 vb vdd 0 liltrim_corr
-xcorr15 cs15 0 k84 k85 k86 k87 k88 k89 vb vdd 0 liltrim_corr
+xcorr1 cs1 0 k0 k1 k2 k3 k4 k5 vbc vdd 0 liltrim_corr
+xcorr2 cs2 0 k6 k7 k8 k9 k10 k11 vbc vdd 0 liltrim_corr
+xcorr3 cs3 0 k12 k13 k14 k15 k16 k17 vbc vdd 0 liltrim_corr
+xcorr4 cs4 0 k18 k19 k20 k21 k22 k23 vbc vdd 0 liltrim_corr
+xcorr5 cs5 0 k24 k25 k26 k27 k28 k29 vbc vdd 0 liltrim_corr
+xcorr6 cs6 0 k30 k31 k32 k33 k34 k35 vbc vdd 0 liltrim_corr
+xcorr7 cs7 0 k36 k37 k38 k39 k40 k41 vbc vdd 0 liltrim_corr
+xcorr8 cs8 0 k42 k43 k44 k45 k46 k47 vbc vdd 0 liltrim_corr
+xcorr9 cs9 0 k48 k49 k50 k51 k52 k53 vbc vdd 0 liltrim_corr
+xcorr10 cs10 0 k54 k55 k56 k57 k58 k59 vbc vdd 0 liltrim_corr
+xcorr11 cs11 0 k60 k61 k62 k63 k64 k65 vbc vdd 0 liltrim_corr
+xcorr12 cs12 0 k66 k67 k68 k69 k70 k71 vbc vdd 0 liltrim_corr
+xcorr13 cs13 0 k72 k73 k74 k75 k76 k77 vbc vdd 0 liltrim_corr
+xcorr14 cs14 0 k78 k79 k80 k81 k82 k83 vbc vdd 0 liltrim_corr
+xcorr15 cs15 0 k84 k85 k86 k87 k88 k89 vbc vdd 0 liltrim_corr
 vk0 k0 0 0
 vk1 k1 0 0
 vk2 k2 0 0
@@ -162,7 +162,7 @@ vk88 k88 0 0
 vk89 k89 0 {vdd}
 
 * Start the operating point near the bias; without it every op falls back to gmin stepping
-.nodeset v(vb)={vdd-1.2} v(vc)={vdd-0.85} v(xbias.nd)=0.6
+.nodeset v(vb)={vdd-1.2} v(vbc)={vdd-1.2} v(vc)={vdd-0.85} v(xbias.nd)=0.6
 
 * KLU: about twice as fast as Sparse 1.3 on this circuit
 .options klu

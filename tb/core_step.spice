@@ -9,7 +9,7 @@ Liltrim extracted core: 511 to 512 step from the switch drivers into 2 pF
 vsupply supply 0 {vdd}
 iibias ibias 0 25u
 ribias ibias 0 10meg
-xbias ibias vb vc supply 0 liltrim_bias
+xbias ibias vb vc vbc supply 0 liltrim_bias
 
 * update clock, 20 MHz, 200 ps edges, 50 Ohm source, buffered as in the analog top
 vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
@@ -123,24 +123,24 @@ xcore vout vref go1 gd1 go2 gd2 go3 gd3 go4 gd4 go5 gd5 go6 gd6 go7 gd7 go8 gd8 
 cload vout 0 2p
 
 * correction sources at code 32
-xcorr1 cs1 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vb supply 0 liltrim_corr
-xcorr2 cs2 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vb supply 0 liltrim_corr
-xcorr3 cs3 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vb supply 0 liltrim_corr
-xcorr4 cs4 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vb supply 0 liltrim_corr
-xcorr5 cs5 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vb supply 0 liltrim_corr
-xcorr6 cs6 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vb supply 0 liltrim_corr
-xcorr7 cs7 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vb supply 0 liltrim_corr
-xcorr8 cs8 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vb supply 0 liltrim_corr
-xcorr9 cs9 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vb supply 0 liltrim_corr
-xcorr10 cs10 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vb supply 0 liltrim_corr
-xcorr11 cs11 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vb supply 0 liltrim_corr
-xcorr12 cs12 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vb supply 0 liltrim_corr
-xcorr13 cs13 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vb supply 0 liltrim_corr
-xcorr14 cs14 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vb supply 0 liltrim_corr
-xcorr15 cs15 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vb supply 0 liltrim_corr
+xcorr1 cs1 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vbc supply 0 liltrim_corr
+xcorr2 cs2 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vbc supply 0 liltrim_corr
+xcorr3 cs3 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vbc supply 0 liltrim_corr
+xcorr4 cs4 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vbc supply 0 liltrim_corr
+xcorr5 cs5 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vbc supply 0 liltrim_corr
+xcorr6 cs6 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vbc supply 0 liltrim_corr
+xcorr7 cs7 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vbc supply 0 liltrim_corr
+xcorr8 cs8 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vbc supply 0 liltrim_corr
+xcorr9 cs9 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vbc supply 0 liltrim_corr
+xcorr10 cs10 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vbc supply 0 liltrim_corr
+xcorr11 cs11 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vbc supply 0 liltrim_corr
+xcorr12 cs12 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vbc supply 0 liltrim_corr
+xcorr13 cs13 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vbc supply 0 liltrim_corr
+xcorr14 cs14 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vbc supply 0 liltrim_corr
+xcorr15 cs15 0 lo_pin lo_pin lo_pin lo_pin lo_pin hi_pin vbc supply 0 liltrim_corr
 
 * Start the operating point near the bias; without it the op falls back to gmin stepping
-.nodeset v(vb)={vdd-1.2} v(vc)={vdd-0.85} v(xbias.nd)=0.6
+.nodeset v(vb)={vdd-1.2} v(vbc)={vdd-1.2} v(vc)={vdd-0.85} v(xbias.nd)=0.6
 
 * reltol 1e-5: at 1e-3 and 1e-4 the carry glitch, and with it the settling time, still moved with the tolerance
 .options klu reltol=1e-5

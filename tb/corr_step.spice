@@ -4,13 +4,13 @@ Liltrim correction step of one segment at its own cs potential
 vsupply vdd 0 {vdd}
 iibias ibias 0 25u
 ribias ibias 0 10meg
-xbias ibias vb vc vdd 0 liltrim_bias
+xbias ibias vb vc vbc vdd 0 liltrim_bias
 
 * one segment alone on the main ladder, as in trim
 vgate_out gate_out 0 0
 vgate_dump gate_dump 0 {vdd}
 xseg vout 0 gate_out gate_dump cs vb vc vdd liltrim_segment
-xcorr cs 0 k0 k1 k2 k3 k4 k5 vb vdd 0 liltrim_corr
+xcorr cs 0 k0 k1 k2 k3 k4 k5 vbc vdd 0 liltrim_corr
 xmain m0 m1 m2 m3 m4 vout 0 liltrim_ladder
 cload vout 0 2p
 
@@ -23,7 +23,7 @@ vk4 k4 0 0
 vk5 k5 0 0
 
 * Start the operating point near the bias; without it the first op falls back to gmin stepping
-.nodeset v(vb)={vdd-1.2} v(vc)={vdd-0.85} v(xbias.nd)=0.6
+.nodeset v(vb)={vdd-1.2} v(vbc)={vdd-1.2} v(vc)={vdd-0.85} v(xbias.nd)=0.6
 
 .control
 set num_threads=1

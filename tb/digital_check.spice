@@ -76,8 +76,8 @@ vd src_d 0 pwl(0 0 50.5n 0 50.65n {vdd} 100.5n {vdd} 100.65n 0 150.5n 0 150.65n 
 rd src_d d 300
 xdriver d clk gate_on gate_off vdd 0 liltrim_driver
 iibias ibias 0 25u
-xbias ibias vb vc vdd 0 liltrim_bias
-.nodeset v(vb)={vdd-1.2} v(vc)={vdd-0.85} v(xbias.nd)=0.6
+xbias ibias vb vc vbc vdd 0 liltrim_bias
+.nodeset v(vb)={vdd-1.2} v(vbc)={vdd-1.2} v(vc)={vdd-0.85} v(xbias.nd)=0.6
 vseg_out seg_out 0 0.4
 xsegment seg_out 0 gate_on gate_off seg_cs vb vc vdd liltrim_segment
 cwire_on gate_on 0 16.7f

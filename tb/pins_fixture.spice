@@ -3,7 +3,7 @@
 * a node named vdd there would be read as the supply parameter.
 
 .include $ROOT/spice/liltrim_analog.spice
-.nodeset v(xdut.vb)={vdd-1.2} v(xdut.vc)={vdd-0.85} v(xdut.xbias.nd)=0.6
+.nodeset v(xdut.vb)={vdd-1.2} v(xdut.vbc)={vdd-1.2} v(xdut.vc)={vdd-0.85} v(xdut.xbias.nd)=0.6
 
 * supply and bench bias sink
 vsupply supply 0 {vdd}

@@ -68,14 +68,14 @@ proc window {state} {
 }
 set lines [list "* Liltrim yield sample" ".include HEADER" ".include $env(SIGNOFF_NETLIST)" \
     ".option num_threads=1 klu" "vsupply vdd 0 {vdd}" "vstate state 0 0" \
-    "iibias ibias 0 25u" "ribias ibias 0 10meg" "xbias ibias vb vc vdd 0 liltrim_bias" \
+    "iibias ibias 0 25u" "ribias ibias 0 10meg" "xbias ibias vb vc vbc vdd 0 liltrim_bias" \
     "bgm gm 0 v = {vdd} * (1 - [window 7])" "bga ga 0 v = {vdd} * [window 7]" \
     "brep_n rep_n 0 v = {vdd} * [window 7]" "bdump_n dump_n 0 v = {vdd} * (1 - [window 7])"]
 for {set k 1} {$k <= 15} {incr k} {
     set level [carry_level $k]
     lappend lines "xseg$k seg$k 0 0 vdd cs$k vb vc vdd liltrim_segment" "vseg$k seg$k level$k 0" \
         "blevel$k level$k 0 v = $trim_level + [expr {$level - $trim_level}] * [window 7]" \
-        "xcorr$k corr$k 0 k${k}_0 k${k}_1 k${k}_2 k${k}_3 k${k}_4 k${k}_5 vb vdd 0 liltrim_corr" \
+        "xcorr$k corr$k 0 k${k}_0 k${k}_1 k${k}_2 k${k}_3 k${k}_4 k${k}_5 vbc vdd 0 liltrim_corr" \
         "vcorr$k corr$k copy$k 0" "ecopy$k copy$k 0 cs$k 0 1"
     for {set bit 0} {$bit < 6} {incr bit} {
         lappend lines "bk${k}_$bit k${k}_$bit 0 v = {vdd} * [window [expr {$bit + 1}]]"

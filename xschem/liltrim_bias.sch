@@ -4,10 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {Bias: vb from the bench current, vc for the cascodes} -200 -400 0 0 0.5 0.5 {}
+T {Bias: vb from the bench current, vc for the cascodes, vbc for the correction legs} -200 -400 0 0 0.5 0.5 {}
 C {devices/iopin.sym} -600 -300 0 0 {name=p1 lab=ibias}
 C {devices/opin.sym} -600 -270 0 0 {name=p2 lab=vb}
 C {devices/iopin.sym} -600 -240 0 0 {name=p3 lab=vc}
+C {devices/opin.sym} -600 -225 0 0 {name=p6 lab=vbc}
 C {devices/iopin.sym} -600 -210 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -600 -180 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MD1 L=5 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -97,3 +98,30 @@ C {devices/lab_pin.sym} 820 1430 0 0 {name=l57 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 780 1400 0 0 {name=l58 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 820 1400 0 0 {name=l59 sig_type=std_logic lab=vdd}
 T {vb copy: 128 units as a diode at the reference's 6.25 uA each; the array's 450 pF of gates sees 110 Ohm instead of 3.5 kOhm, so a full-scale kick recovers in about 60 ns instead of 1.6 us} 860 1375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1700 0 0 {name=MNC L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1670 0 0 {name=l60 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 320 1730 0 0 {name=l61 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 1700 0 0 {name=l62 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 320 1700 0 0 {name=l63 sig_type=std_logic lab=vss}
+T {12.5 uA into the leg diode; drawn as MN3, whose drain sits within 10 mV of vbc at vb, so the output conductance cancels in the ratio} 360 1675 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1700 0 0 {name=MDCA L=13.5 W=2.5 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1670 0 0 {name=l64 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 1730 0 0 {name=l65 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 780 1700 0 0 {name=l66 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 820 1700 0 0 {name=l67 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 1700 0 0 {name=MDCB L=13.5 W=2.5 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1070 1670 0 0 {name=l68 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1070 1730 0 0 {name=l69 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 1030 1700 0 0 {name=l70 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 1070 1700 0 0 {name=l71 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1700 0 0 {name=MDCC L=13.5 W=2.5 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1670 0 0 {name=l72 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1320 1730 0 0 {name=l73 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 1280 1700 0 0 {name=l74 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 1320 1700 0 0 {name=l75 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 1700 0 0 {name=MDCD L=13.5 W=2.5 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1570 1670 0 0 {name=l76 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1570 1730 0 0 {name=l77 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 1530 1700 0 0 {name=l78 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 1570 1700 0 0 {name=l79 sig_type=std_logic lab=vdd}
+T {leg diode: 64 of the correction source's own 2.5/13.5 legs at 195 nA, so every leg carries a 32nd of a unit at any temperature, supply and corner; four groups for the mismatch draw} 860 1640 0 0 0.2 0.2 {}

@@ -13,57 +13,57 @@ C {devices/ipin.sym} -600 -180 0 0 {name=p5 lab=k2}
 C {devices/ipin.sym} -600 -150 0 0 {name=p6 lab=k3}
 C {devices/ipin.sym} -600 -120 0 0 {name=p7 lab=k4}
 C {devices/ipin.sym} -600 -90 0 0 {name=p8 lab=k5}
-C {devices/ipin.sym} -600 -60 0 0 {name=p9 lab=vb}
+C {devices/ipin.sym} -600 -60 0 0 {name=p9 lab=vbc}
 C {devices/iopin.sym} -600 -30 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -600 0 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB0 L=13.5 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=o0}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 250 0 0 0 {name=MB1 L=13.5 W=2.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 270 30 0 0 {name=l6 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 230 0 0 0 {name=l7 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 230 0 0 0 {name=l7 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 270 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MB2 L=13.5 W=2.5 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l10 sig_type=std_logic lab=o2}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l11 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l11 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 750 0 0 0 {name=MB3 L=13.5 W=2.5 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 770 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 770 30 0 0 {name=l14 sig_type=std_logic lab=o3}
-C {devices/lab_pin.sym} 730 0 0 0 {name=l15 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 730 0 0 0 {name=l15 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 770 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MB4 L=13.5 W=2.5 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l18 sig_type=std_logic lab=o4}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l19 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l19 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1250 0 0 0 {name=MB5A L=13.5 W=2.5 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1270 -30 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1270 30 0 0 {name=l22 sig_type=std_logic lab=o5}
-C {devices/lab_pin.sym} 1230 0 0 0 {name=l23 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1230 0 0 0 {name=l23 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 1270 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MB5B L=13.5 W=2.5 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l26 sig_type=std_logic lab=o5}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l27 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l27 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l28 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1750 0 0 0 {name=MB5C L=13.5 W=2.5 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1770 -30 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1770 30 0 0 {name=l30 sig_type=std_logic lab=o5}
-C {devices/lab_pin.sym} 1730 0 0 0 {name=l31 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1730 0 0 0 {name=l31 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 1770 0 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MB5D L=13.5 W=2.5 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l34 sig_type=std_logic lab=o5}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l35 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l35 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {legs: every bit is made of the same 2.5/13.5 leg, so the bits keep their ratio at every corner} 0 -120 0 0 0.25 0.25 {}
-T {sources on vdd: no inner node couples to vb when cs moves} 0 -95 0 0 0.25 0.25 {}
-T {one leg, 0.25 LSB: 0.95 to 1.03 of a quarter LSB over the corners; 34 um2 for 0.02 LSB sigma at the 31 to 32 step} 60 -25 0 0 0.2 0.2 {}
+T {sources on vdd: no inner node couples to vbc when cs moves} 0 -95 0 0 0.25 0.25 {}
+T {one leg, 0.25 LSB: its gate comes from a diode of the same legs in the bias, so it tracks the units; 34 um2 for 0.02 LSB sigma at the 31 to 32 step} 60 -25 0 0 0.2 0.2 {}
 T {bit 5 in four groups of eight legs} 1310 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MON0 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l37 sig_type=std_logic lab=o0}

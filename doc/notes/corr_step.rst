@@ -1,8 +1,9 @@
 Correction step at the landing codes
 ====================================
 
-The correction source is built from 63 identical legs, each a 2.5/13.5 um PMOS from vdd with its gate on vb and
-a quarter LSB of current. Bit k takes 2^k legs, and bit 5 is four groups of eight (MB5A to MB5D). Each leg has
+The correction source is built from 63 identical legs, each a 2.5/13.5 um PMOS from vdd with a quarter LSB of
+current. Their gate vbc comes from a diode of 64 such legs in the bias block, fed from the same NMOS gate as the vb
+copy, so the legs track the unit sources over temperature and supply (doc/notes/held_trim.rst). Bit k takes 2^k legs, and bit 5 is four groups of eight (MB5A to MB5D). Each leg has
 its own 0.5/0.15 um switch pair to cs or dump, so every leg sees the same switch. Since every bit is made of the
 same leg and switch, the ratio between the bits does not depend on the corner.
 
@@ -36,10 +37,11 @@ over the whole code range, (code 63 - code 0) / 63. Run it with
 These figures are from the schematic, with vb taken from the bias block's 800 uA copy of the reference diode
 (doc/notes/vc_kick.rst). The copy moves every current by the same 1 to 4%, so the steps did not move by more
 than 0.0004 step, and only the mean step changed (189.8, 216.9 and 165.1 uV before). Before the copy, with
-reltol tightened from 1e-3 to 1e-5, no figure moved by more than 0.0005 step. In the scratch deck the mean step
+reltol tightened from 1e-3 to 1e-5, no figure moved by more than 0.0005 step. With the legs on vb, the mean step in the scratch deck
 was 0.99 (tt), 1.03 (slow) and 0.95 (fast) of a quarter of the segment unit's current, because the leg is drawn
-in another model bin than the unit. At slow the trim's quantization bound grows from 0.19 to 0.195 LSB. The
-range of 63 steps stays 15 LSB or more at every corner.
+in another model bin than the unit, and that ratio drifted with temperature too. From vbc each leg carries a 32nd
+of a unit at every corner, 1.01 of a quarter LSB in that deck, so the trim's quantization bound stays at
+0.19 LSB. The range of 63 steps stays 15 LSB or more at every corner.
 
 The random step error at 32 is estimated by area from the unit's 0.41% at 200 um2: 1.0% for a 34 um2 leg and
 0.02 LSB sigma for the 31 to 32 step, against 0.033 LSB in the trim budget. No Monte Carlo run of the new source

@@ -1,7 +1,8 @@
 Bias recovery after a full-scale step
 =====================================
 
-Every unit source, LSB source, dummy source and correction leg hangs its gate on vb, about 450 pF in all.
+Every unit source, LSB source and dummy source hangs its gate on vb. With the correction legs, which now take
+their gate from vbc (doc/notes/held_trim.rst), that was about 450 pF in all, the figure used below.
 vb is now a copy of the reference. The reference diode (MD1 to MD4, four units at the 25 uA bench current,
 node vbr) feeds MM1 and MM2, whose 12.5 uA is mirrored 64 times by MN3 into 128 diode-connected units on vb
 (MO). MO runs at the reference's 6.25 uA a unit, so vb sits where vbr sits, but its impedance is 110 Ohm at

@@ -8,7 +8,8 @@ figure is the major-carry DNL after trim, which must be 0.5 LSB or less at every
 Four MSB bits steer fifteen cascoded PMOS segments of 64 LSB onto the top node of a res_high_po R-2R ladder, and
 six LSB bits steer cascoded unit sources of 25 uA into its six nodes. Every segment is built about 8 LSB low and
 carries a 6-bit correction source of 0.25 LSB steps, built from 63 equal legs of a quarter LSB (bit k is 2^k
-legs). In test mode the trim logic compares each segment, alone on the main ladder, with the LSB section
+legs). The legs take their gate from a diode of the same legs in the bias block, so they track the unit sources
+and a trim at the tester holds over temperature and supply. In test mode the trim logic compares each segment, alone on the main ladder, with the LSB section
 and a 4.25-unit dummy on an interleaved replica ladder (64.0625 LSB), binary-searches the correction code twice with
 the comparator inputs exchanged and keeps the mean, so the comparator's offset cancels. [doc/datasheet.rst](doc/datasheet.rst)
 gives the pins, the operation and the tester's procedure.
@@ -23,7 +24,7 @@ gives the pins, the operation and the tester's procedure.
    │                                         │   main ladder ─► vout  replica ladder │
    │                                         └─────────│──────────────────│─────────┘
    └── latch ◄── preamp (swap) ◄───────────────────── vout ───────── vref (2 pF MIM)
- ibias ─► bias (vb, vc)
+ ibias ─► bias (vb, vc, vbc)
 ```
 
 ## Results
