@@ -40,12 +40,12 @@ corr_step_min (step)    >= 0.8      0.9992       0.9998       0.9988       0.999
 corr_step_max (step)    <= 1.2      1.0005       1.0002       1.0008       1.0001       met
 held_carry_dnl (LSB,    <= 0.5      0.186        0.229        0.187        0.229        met
 worst of four)
-full_fall_settling (ns) <= 40       16.5         24.2         17.5         23.9         met
-full_rise_settling (ns) <= 40       16.9         70.4         24.9         36.9         missed
-settling (ns)           <= 40       60.8         9.3          2.7          6.0          see below
+full_fall_settling (ns) <= 40       17.8         25.4         18.8         25.0         met
+full_rise_settling (ns) <= 40       17.4         57.4         18.9         40.9         missed
+settling (ns)           <= 40       1.8          5.5          2.9          4.1          met
 ======================= =========== ============ ============ ============ ============ =========
 
-The headroom, corr_step and held_carry_dnl rows were run again after the correction legs took their gate from
+The headroom, corr_step, step and held_carry_dnl rows were run again after the correction legs took their gate from
 vbc (doc/notes/held_trim.rst). held_carry_dnl (``signoff sim tb/crossings.toml hold --at temp=-40,105 --at vdd=1.62,1.98 --samples 0``) holds a
 trim at 27 C and 1.8 V, so its runs take each crossing's
 process and passives at -40 and 105 C and at 1.62 and 1.98 V and give the worst of the four, and the two pairs of
@@ -56,19 +56,17 @@ each crossing, and give the worse of the two. The noise is the decision noise wi
 at the inputs (doc/notes/comparator_noise.rst). The comparator's memory at the crossings was not run again after
 that change.
 
-The step bench figures in this table come from the bench at ngspice's default reltol. At slow_cold_high_supply
-the 511 to 512 step read 60.8 ns because the retiming flip-flop of segment 8's driver lost its state at the
-falling clock edge after the step and the segment left the output for half a cycle. The same deck at reltol
-1e-4 keeps the flip-flop's state at every edge, and the flip-flop alone at that crossing works at either
-tolerance, so the failure was integration error, not the circuit. The step bench now runs at reltol 1e-4, and
-at this crossing it reads 2.9 ns for the 511 to 512 step, 16.9 ns for the rise and 16.9 ns for the fall
-(doc/notes/step_convergence.rst). The other step figures in the table moved by 0.5 ns at most between the two
-settings at the sign-off corners.
+The step bench figures in this table come from the bench as it runs in CI, at reltol 1e-4. At ngspice's
+default reltol the 511 to 512 step at slow_cold_high_supply read 60.8 ns, because the retiming flip-flop of
+segment 8's driver lost its state at the falling clock edge after the step. The flip-flop alone at that crossing
+works at either tolerance, so the failure was integration error, not the circuit
+(doc/notes/step_convergence.rst).
 
-One row misses at a crossing and is listed in signoff/pending with its figures: the full-scale rise takes 70.4 ns
-at ff, 1.62 V, 105 C with the passives high; it also misses at slow and is pending after three attempts. The
-comparator's memory read 0.0248 mV at that crossing until the latch's equalizer became an lvt device; the
-table gives the comparator and preamplifier rows as run again with it (doc/notes/comparator_memory.rst).
+One row misses at two crossings and is listed in signoff/pending with its figures: the full-scale rise takes
+57.4 ns at ff, 1.62 V, 105 C and 40.9 ns at ff, 1.98 V, 105 C, both with the passives high. It meets 40 ns at the
+three sign-off corners. The comparator's memory read 0.0248 mV at the first of these crossings until the latch's
+equalizer became an lvt device; the table gives the comparator and preamplifier rows as run again with it
+(doc/notes/comparator_memory.rst).
 
 Model, yield and readout benches
 --------------------------------
