@@ -68,11 +68,15 @@ two clk cycles each. Each segment is searched twice, the second time with the co
 stored code is the mean of the two with every half rounded up, so the comparator's offset cancels. A segment takes
 28 clk cycles and all fifteen take 420.
 
+The correction legs take their gate from a diode of legs of the same geometry, fed from the bias that sets the
+unit sources, so a correction step stays a fixed fraction of a unit and a code found at one temperature and
+supply holds at the others.
+
 Tester procedure
 ----------------
 
-1. Power up vdd with clk running at 20 MHz and hold test_mode low for at least three clk cycles with trim_start
-   low, because a part powered up in test mode starts with unknown state.
+1. Hold the part at 27 C and vdd at 1.8 V. Power up with clk running at 20 MHz and hold test_mode low for at least
+   three clk cycles with trim_start low, because a part powered up in test mode starts with unknown state.
 2. Set code[9:6] to 0, then raise test_mode and trim_start in either order, in the same cycle or apart. Hold
    code[9:6] until the trim begins, on edge 3 of the count below.
 3. Watch trim_sdo, which stays low during the trim. It sends a start bit of 1 on edge 423.
@@ -81,6 +85,12 @@ Tester procedure
 5. With test_mode still high, the DAC converts code with the trimmed codes, so the part can be measured trimmed.
 6. Write the 90 bits back to trim_code in the order read (segment k at trim_code[6k-1:6k-6], MSB at 6k-1) and
    lower test_mode. From then on the part converts with trim_code, whatever the state of the logic.
+
+The codes found at 27 C and 1.8 V hold over the whole temperature and supply range. In the CI run of commit
+70e9d86, codes found by the model at 27 C and 1.8 V and held left the major carries within 0.217 LSB at tt, slow
+and fast at -40 and 105 C and at 1.62 and 1.98 V (held_carry_dnl, extracted core), and every one of 200 model
+samples with mismatch trimmed so stayed within 0.5 LSB at slow and 1.62 V at both temperature ends, the worst at
+0.441 LSB (held_trim_yield). A trim at another temperature or supply was not run.
 
 Edges are the rising edges of clk, and edge 1 is the first edge that finds test_mode and trim_start both high. An
 edge finds a pin high when the pin rose at least 5 ns before it. A rise closer to the edge can be found one edge
@@ -166,9 +176,9 @@ runs the synthesised netlist from power-up:
 Performance
 -----------
 
-Every figure below comes from the CI run of commit b1e7265 (``bash .ci/run`` on a clean clone, 39 minutes on
+Every figure below comes from the CI run of commit 70e9d86 (``bash .ci/run`` on a clean clone, 24.5 minutes on
 eight cores). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V,
-105 C, passives low), and a row that names two temperatures runs at both. "Extracted" means the drawn core
+105 C, passives low), and a row that names other temperatures or supplies runs at each of them. "Extracted" means the drawn core
 extracted by Magic (capacitance only) with every other block as its schematic, and "extracted rc" the same core
 extracted with its wiring's resistance; "model" means the real-number model with its parameters from that run's
 transistor benches. Where a row runs with mismatch, the range over its samples is given.
@@ -186,65 +196,72 @@ transistor benches. Where a row runs with mismatch, the range over its samples i
      - Status
    * - carry_dnl, trimmed major-carry \|DNL\|, no mismatch
      - 0.5 LSB
-     - 0.048
-     - 0.171
-     - 0.159
+     - 0.134
+     - 0.082
+     - 0.165
      - extracted rc, model codes
      - met
    * - carry_dnl, trimmed major-carry \|DNL\| (3 seeds)
      - 0.5 LSB
-     - 0.158 to 0.224
-     - 0.215 to 0.248
-     - 0.121 to 0.279
+     - 0.137 to 0.219
+     - 0.130 to 0.280
+     - 0.124 to 0.155
+     - extracted, model codes
+     - met
+   * - held_carry_dnl, trimmed at 27 C and 1.8 V, held at -40 C and 105 C and at 1.62 V and 1.98 V
+     - 0.5 LSB
+     - 0.138 to 0.203
+     - 0.134 to 0.196
+     - 0.153 to 0.217
      - extracted, model codes
      - met
    * - model_agreement (3 seeds)
      - 0.15 LSB
-     - 0.012 to 0.040
-     - 0.003 to 0.008
-     - 0.010 to 0.036
+     - 0.005 to 0.058
+     - 0.002 to 0.006
+     - 0.004 to 0.005
      - model against extracted
      - met
    * - untrimmed_dnl (3 seeds)
      - reported
-     - 0.158 to 0.467
-     - 0.528 to 0.592
-     - 0.391 to 0.709
+     - 0.371 to 0.558
+     - 0.396 to 0.699
+     - 0.282 to 0.449
      - extracted
      - reported
    * - sfdr, 605.5 kHz (3 seeds)
      - 66 dB, stretch
-     - 76.4 to 76.9
-     - 76.1 to 76.9
-     - 73.7 to 77.0
+     - 74.0 to 76.6
+     - 76.4 to 76.7
+     - 72.9 to 76.9
      - model, static transfer
      - met
    * - segment_trim
      - 0.3 LSB
-     - 0.052
-     - 0.071
-     - 0.003
+     - 0.046
+     - 0.004
+     - 0.085
      - whole circuit, extracted
      - met
    * - function_typical (3 seeds)
      - 0.5 LSB
-     - 0.087 to 0.194
+     - 0.051 to 0.081
      -
      -
      - whole circuit, extracted
      - met
    * - function
      - 0.5 LSB
-     - 0.052
-     - 0.071
-     - 0.003
+     - 0.046
+     - 0.004
+     - 0.085
      - whole circuit, extracted
      - met
    * - model_codes, stored codes of segment 8, model against logic
      - 1 step
-     - 0 (45)
-     - 0 (43)
-     - 0 (46)
+     - 0 (44)
+     - 0 (44)
+     - 0 (44)
      - whole circuit, extracted, and model on the same netlist
      - met
    * - comparator_offset, sigma of 20 seeds
@@ -261,23 +278,30 @@ transistor benches. Where a row runs with mismatch, the range over its samples i
      -
      - model, leaf schematics
      - met
+   * - held_trim_yield, trimmed at 27 C and 1.8 V, 200 samples at -40 C and at 105 C
+     - 0.95
+     -
+     - 1.00 and 1.00
+     -
+     - model, leaf schematics
+     - met
    * - settling, 511 to 512
      - 40 ns
-     - 1.7
-     - 2.9
-     - 1.8
+     - 1.9
+     - 2.8
+     - 2.4
      - extracted
      - met
    * - top_segment_current, -40 C and 105 C
      - 0.15 LSB
      -
-     - 0.016 and 0.037
+     - 0.016 and 0.038
      -
      - leaf schematics
      - met
    * - power
      - 4.5 mW
-     - 3.88 mW
+     - 3.91 mW
      -
      -
      - analog top, extracted core
@@ -305,11 +329,11 @@ transistor benches. Where a row runs with mismatch, the range over its samples i
      - met
    * - full_rise_settling, 0 to 1023
      - 40 ns
-     - 30.9
-     - 41.9
-     - 27.4
+     - 29.9
+     - 38.4
+     - 26.9
      - extracted
-     - missed at slow
+     - met
    * - full_fall_settling, 1023 to 0
      - 40 ns
      - 21.3
@@ -347,9 +371,9 @@ transistor benches. Where a row runs with mismatch, the range over its samples i
      - met
    * - corr_step_min, corr_step_max
      - 0.8 to 1.2 steps
-     - 0.9998 to 1.0004
+     - 0.9998 to 1.0003
      - 0.9996 to 1.0001
-     - 0.9998 to 1.0004
+     - 0.9997 to 1.0003
      - schematic
      - met
    * - serial_readout, wrong bits
@@ -362,20 +386,19 @@ transistor benches. Where a row runs with mismatch, the range over its samples i
 
 The power row holds the analog macro. The trim logic adds 0.29 mW at typical, read from the routed design
 with every input toggling 0.1 times a clock cycle (OpenROAD's report_power), so the macro with its logic takes
-about 4.17 mW. In normal mode the logic is held in reset and takes less.
+about 4.20 mW. In normal mode the logic is held in reset and takes less.
 
 The whole-circuit bench runs at 0.5 ns and reltol 1e-4 at the slow corner and at 1 ns and ngspice's default
 reltol elsewhere, the settings that a further halving of the step and a tenfold tighter reltol leave unchanged in
 every decision (doc/notes/top_convergence.rst).
 
-The full-scale rise misses 40 ns at slow. After three attempts on the bias (doc/notes/vc_kick.rst) the tail still
-decays over 20 to 40 ns after the edge; the next step is a segment cascode of more gain, which changes the drawn
-core. The 511 to 512 step, which the specification holds to 40 ns, settles in 2.9 ns at slow.
+The full-scale rise settles within 40 ns at the three corners but not at two crossings outside CI, ff at 105 C
+with the passives high, where it takes 57.4 ns at 1.62 V and 40.9 ns at 1.98 V (doc/crossings.rst).
 
 Curves
 ------
 
-Each curve is drawn by doc/plot_figures.tcl (``make plots``) from the run folders of the CI run of commit b1e7265.
+Each curve is drawn by doc/plot_figures.tcl (``make plots``) from the run folders of the CI run of commit 70e9d86.
 
 .. image:: images/carry_dnl.png
 
@@ -395,8 +418,7 @@ The 511 to 512 step at each corner through the clocked path into 2 pF, extracted
 
 .. image:: images/step_full.png
 
-The 0 to 1023 step against the level reached after an 8 us hold, extracted core. The slow curve is the
-full_rise_settling miss.
+The 0 to 1023 step against the level reached after an 8 us hold, extracted core.
 
 .. image:: images/spectrum.png
 

@@ -27,16 +27,17 @@ over the whole code range, (code 63 - code 0) / 63. Run it with
 | corner | smallest step, 28   | largest step, 28    | mean step at    |
 |        | to 40 (steps)       | to 40 (steps)       | vout (uV)       |
 +========+=====================+=====================+=================+
-| tt     | 0.9999              | 1.0004              | 187.9           |
+| tt     | 0.9998              | 1.0003              | 191.9           |
 +--------+---------------------+---------------------+-----------------+
-| slow   | 0.9996              | 1.0001              | 208.8           |
+| slow   | 0.9996              | 1.0001              | 204.3           |
 +--------+---------------------+---------------------+-----------------+
-| fast   | 0.9998              | 1.0004              | 166.8           |
+| fast   | 0.9997              | 1.0003              | 175.9           |
 +--------+---------------------+---------------------+-----------------+
 
-These figures are from the schematic, with vb taken from the bias block's 800 uA copy of the reference diode
-(doc/notes/vc_kick.rst). The copy moves every current by the same 1 to 4%, so the steps did not move by more
-than 0.0004 step, and only the mean step changed (189.8, 216.9 and 165.1 uV before). Before the copy, with
+These figures are from the schematic in the CI run of commit 70e9d86, with vb taken from the bias block's
+800 uA copy of the reference diode (doc/notes/vc_kick.rst) and the legs on vbc. With the legs on vb they were
+187.9, 208.8 and 166.8 uV, and the steps moved by no more than 0.0001 step with the change to vbc. The copy
+moves every current by the same 1 to 4%, so it did not move the steps by more than 0.0004 step. Before the copy, with
 reltol tightened from 1e-3 to 1e-5, no figure moved by more than 0.0005 step. With the legs on vb, the mean step in the scratch deck
 was 0.99 (tt), 1.03 (slow) and 0.95 (fast) of a quarter of the segment unit's current, because the leg is drawn
 in another model bin than the unit, and that ratio drifted with temperature too. From vbc each leg carries a 32nd

@@ -90,4 +90,4 @@ On the built design (runs of ``signoff sim`` outside CI, before the CI run):
 +---------------------------------+---------------------------------------------------------------------------+
 
 What is left moves segment 8's carry by +0.04 LSB at -40 C and -0.03 LSB at 105 C on transistors (slow). The CI
-figures are in the README's results table.
+run of commit 70e9d86 gave the same figures for both rows and for trim_yield.

@@ -40,3 +40,7 @@ No settling time moved by more than 0.5 ns, against margins of at least 9 ns for
 full-scale rise at slow misses its 40 ns in both settings. The 511 to 512 DNL here is untrimmed and judges
 nothing. The setting kept costs about 9 CPU minutes a run with eight runs sharing the machine, the checked one
 about 16.
+
+Once the correction legs took their gate from vbc (doc/notes/held_trim.rst), the rise at slow came within 1.6 ns
+of its row, so the check was run again there with the same two settings. The kept setting read 2.8 ns for the
+511 to 512 step, 38.4 ns for the rise and 24.6 ns for the fall, and the checked one 2.8, 38.4 and 24.7 ns.

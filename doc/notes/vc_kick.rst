@@ -110,10 +110,17 @@ its 40 ns with either.
 Open
 ----
 
-The rise misses its 40 ns at slow, with 55.9 ns as its best figure. In a scratch run of the same deck, 40 ns
-after the edge the output was still 0.85 LSB below its settled level, and this part decays with 20 to 40 ns. It
-is not vb: the schematic run with the reference diode shows a tail of 0.60 LSB at 40 ns once vb's share (0.79
-LSB) is taken out, and doubling vc's current did not change it. Its source has not been found.
+The figures above, and the tail below, were taken with the correction legs on vb. Since the legs take their gate
+from vbc (doc/notes/held_trim.rst) they move no charge onto vb, and the rise settles in 29.9, 38.4 and 26.9 ns at
+tt, slow and fast in the CI run of commit 70e9d86, with the fall at 21.3, 24.6 and 18.8 ns. The rise at slow read
+38.4 ns again with reltol 1e-5 and both maximum steps halved (doc/notes/step_convergence.rst). It still misses at
+two crossings outside CI, 57.4 ns at ff, 1.62 V, 105 C and 40.9 ns at ff, 1.98 V, 105 C, both with the passives
+high, and stays on the pending list there.
+
+With the legs on vb, 40 ns after the edge at slow the output was still 0.85 LSB below its settled level in a
+scratch run of the same deck, and this part decayed with 20 to 40 ns. It was not vb: the schematic run with the
+reference diode showed a tail of 0.60 LSB at 40 ns once vb's share (0.79 LSB) was taken out, and doubling vc's
+current did not change it. Its source has not been found.
 
 The kick itself starts in the segment. In the same one-segment scratch deck, a cascode of 160/2 um in place of
 40/0.5 um cuts cs's rise from 9.8 mV to 1.5 mV and the charge onto vb from 1.09 fC to 0.31 fC a segment at

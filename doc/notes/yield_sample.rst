@@ -31,3 +31,10 @@ Timed on one sample (seed 1, slow) with the machine loaded at about 5.5 of 8 cor
 
 About 2.3 s of each run is ngspice's subcircuit expansion of the leaf cells and 0.5 s is the model in Icarus.
 The 400 samples come to about 53 CPU minutes.
+
+Each sample now also runs its leaf-cell deck and its comparator at 27 C and 1.8 V, the tester's trim conditions,
+for held_trim_yield (doc/notes/held_trim.rst), and the model runs three times: its own trim, the trim at 27 C and
+1.8 V, and the conversion with those held codes. The model is compiled once a sample. Over the 400 samples of a
+run with eight at a time on eight cores (``signoff sim signoff/liltrim.toml yield --corner slow --samples 200
+--at temp=-40,105 -j 8``, outside CI), a sample took 6.7 s at -40 C and 5.7 s at 105 C of wall time, and the
+400 took about 41 CPU minutes (user and system).

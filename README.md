@@ -29,33 +29,33 @@ gives the pins, the operation and the tester's procedure.
 
 ## Results
 
-Figures from the CI run of commit b1e7265 (`bash .ci/run` on a clean clone with the sign-off's three configurations
-run at once, 39 minutes on eight cores). In the macro's configuration the core is the extracted layout
-(capacitance only) in every bench that includes it, and every other block is its schematic; the headroom and yield
-benches build their arrays from the leaf schematics. The model's parameters come from transistor benches of the
-same run, at the same corner and seed. `signoff run signoff/liltrim.toml` ended SIGNOFF OPEN with 25 of 26 spec
-items met, the one failing row on the pending list, and every planted fault caught. `signoff run
-signoff/liltrim_core.toml` ended SIGNOFF PASS (zero DRC errors in KLayout's deck and Magic's full rules, an LVS
-match, 0.152 mm2), and so did `signoff run signoff/liltrim_core_rc.toml`, which holds the major carries on the core
-extracted with its wiring's resistance. Each corner runs at its own temperature (tt 27 C, slow -40 C, fast 105 C)
-unless the row names two. doc/datasheet.rst has the same table with the curves.
+Figures from the CI run of commit 70e9d86 (`bash .ci/run` on a clean clone with the sign-off's three configurations
+run at once, 24.5 minutes on eight cores, 189 CPU minutes). In the macro's configuration the core is the extracted
+layout (capacitance only) in every bench that includes it, and every other block is its schematic; the headroom
+and yield benches build their arrays from the leaf schematics. The model's parameters come from transistor benches
+of the same run, at the same corner and seed. `signoff run signoff/liltrim.toml` ended SIGNOFF PASS with every
+spec item met and every planted fault caught. `signoff run signoff/liltrim_core.toml` ended SIGNOFF PASS (zero DRC
+errors in KLayout's deck and Magic's full rules, an LVS match, 0.152 mm2), and so did `signoff run
+signoff/liltrim_core_rc.toml`, which holds the major carries on the core extracted with its wiring's resistance.
+Each corner runs at its own temperature (tt 27 C, slow -40 C, fast 105 C) unless the row names others.
+doc/datasheet.rst has the same table with the curves.
 
 | row | limit | corners | source | value | status |
 |---|---|---|---|---|---|
-| carry_dnl (liltrim_core_rc) | at most 0.5 LSB | tt, slow, fast | core extracted with wire resistance, trim codes from the model on the same netlist | tt 0.048, slow 0.171, fast 0.159 LSB | met |
-| carry_dnl | at most 0.5 LSB | tt, slow, fast, 3 seeds each | core extracted (capacitance only), trim codes from the model | tt 0.158 to 0.224, slow 0.215 to 0.248, fast 0.121 to 0.279 LSB | met |
-| model_agreement | at most 0.15 LSB | tt, slow, fast, 3 seeds each | model against the extracted core | 0.003 to 0.040 LSB | met |
-| untrimmed_dnl | reported | tt, slow, fast, 3 seeds each | core extracted | 0.158 to 0.709 LSB | reported |
-| sfdr (stretch) | at least 66 dB | tt, slow, fast, 3 seeds each | trimmed model, static transfer | 73.7 to 77.0 dB | met |
-| segment_trim | at most 0.3 LSB | tt, slow, fast | whole circuit, core extracted | tt 0.052, slow 0.071, fast 0.003 LSB (codes 45, 43, 46) | met |
-| function_typical | at most 0.5 LSB | tt, 3 seeds | whole circuit, core extracted | 0.087 to 0.194 LSB | met |
-| function | at most 0.5 LSB | tt, slow, fast | whole circuit, core extracted | 0.003 to 0.071 LSB | met |
+| carry_dnl (liltrim_core_rc) | at most 0.5 LSB | tt, slow, fast | core extracted with wire resistance, trim codes from the model on the same netlist | tt 0.134, slow 0.082, fast 0.165 LSB | met |
+| carry_dnl | at most 0.5 LSB | tt, slow, fast, 3 seeds each | core extracted (capacitance only), trim codes from the model | tt 0.137 to 0.219, slow 0.130 to 0.280, fast 0.124 to 0.155 LSB | met |
+| model_agreement | at most 0.15 LSB | tt, slow, fast, 3 seeds each | model against the extracted core | 0.002 to 0.058 LSB | met |
+| untrimmed_dnl | reported | tt, slow, fast, 3 seeds each | core extracted | 0.282 to 0.699 LSB | reported |
+| sfdr (stretch) | at least 66 dB | tt, slow, fast, 3 seeds each | trimmed model, static transfer | 72.9 to 76.9 dB | met |
+| segment_trim | at most 0.3 LSB | tt, slow, fast | whole circuit, core extracted | tt 0.046, slow 0.004, fast 0.085 LSB (code 44 at each) | met |
+| function_typical | at most 0.5 LSB | tt, 3 seeds | whole circuit, core extracted | 0.051 to 0.081 LSB | met |
+| function | at most 0.5 LSB | tt, slow, fast | whole circuit, core extracted | 0.004 to 0.085 LSB | met |
 | comparator_offset | sigma at most 1.2 mV | slow, 20 seeds | schematic | 0.531 mV | met |
-| trim_yield | at least 0.95 | slow at -40 C and 105 C, 200 samples each | model, mismatch and noise from leaf schematics | 1.00 at both (worst carry DNL of any sample 0.396 LSB at -40 C and 0.380 LSB at 105 C) | met |
-| settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 1.7, slow 2.9, fast 1.8 ns | met |
-| settling (liltrim_core) | at most 40 ns | tt, slow, fast | core extracted alone with drivers and bias | tt 5.0, slow 7.7, fast 1.5 ns | met |
-| top_segment_current | at most 0.15 LSB | slow at -40 C and 105 C | leaf-cell array | 0.016 and 0.037 LSB | met |
-| power | at most 4.5 mW | tt | analog top without the logic, core extracted | 3.88 mW, and 0.29 mW of trim logic from the routed design | met |
+| trim_yield | at least 0.95 | slow at -40 C and 105 C, 200 samples each | model, mismatch and noise from leaf schematics | 1.00 at both (worst carry DNL of any sample 0.376 LSB at -40 C and 0.421 LSB at 105 C) | met |
+| settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 1.9, slow 2.8, fast 2.4 ns | met |
+| settling (liltrim_core) | at most 40 ns | tt, slow, fast | core extracted alone with drivers and bias | tt 4.5, slow 7.7, fast 1.8 ns | met |
+| top_segment_current | at most 0.15 LSB | slow at -40 C and 105 C | leaf-cell array | 0.016 and 0.038 LSB | met |
+| power | at most 4.5 mW | tt | analog top without the logic, core extracted | 3.91 mW, and 0.29 mW of trim logic from the routed design | met |
 | logic_bench | 0 failures | none | trim logic RTL around the model, Icarus | 0 of 29 cases | met |
 | logic_reset | 0 unknown outputs | none | synthesised netlist of kit cells, Icarus | 0 | met |
 | flow_route, flow_setup, flow_hold, flow_derate | 0, at least 0 ns, at least 0 ns, 5% | slow and fast timing | routed trim logic, stock OpenROAD flow | 0 violations, 13.595 ns, 0.144 ns, 5% | met |
@@ -64,14 +64,16 @@ The project's own rows, from the same run:
 
 | row | limit | corners | source | value | status |
 |---|---|---|---|---|---|
-| full_rise_settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 30.9, slow 41.9, fast 27.4 ns | pending (missed at slow after three attempts) |
+| held_carry_dnl | at most 0.5 LSB | tt, slow, fast, each at -40 C and 105 C and at 1.62 V and 1.98 V | trimmed at 27 C and 1.8 V by the model on the same netlist and process, carries on transistors with those codes, core extracted | tt 0.138 to 0.203, slow 0.134 to 0.196, fast 0.153 to 0.217 LSB | met |
+| held_trim_yield | at least 0.95 | slow at -40 C and 105 C, 200 samples each | model trimmed at 27 C and 1.8 V and converting at the row's conditions, parameters of both from leaf schematics at the same seed | 1.00 at both (worst 0.394 LSB at -40 C and 0.441 LSB at 105 C) | met |
+| full_rise_settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 29.9, slow 38.4, fast 26.9 ns | met (missed at two crossings, pending) |
 | full_fall_settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 21.3, slow 24.6, fast 18.8 ns | met |
-| model_codes | at most 1 step | tt, slow, fast | segment 8's code stored by the logic on transistors against the model's on the same circuit | 0 at every corner (codes 45, 43, 46) | met |
+| model_codes | at most 1 step | tt, slow, fast | segment 8's code stored by the logic on transistors against the model's on the same circuit | 0 at every corner (code 44 at each) | met |
 | comparator_memory | at most 0.02 mV | tt, slow, fast | schematic | tt 0.0045, slow 0.0041, fast 0.0156 mV | met |
 | preamp_gain | at least 12 | tt, slow, fast at -40 C and 105 C | schematic | 14.3 to 21.7 | met |
 | preamp_tau | at most 7 ns | tt, slow, fast at -40 C and 105 C | schematic | 4.74 to 6.28 ns | met |
 | comparator_noise | at most 50 uV | tt, slow, fast at -40 C and 105 C | schematic, decision noise with the ladders' 1 kOhm and 2 pF at the inputs, estimate from .noise | 31.9 to 44.7 uV | met |
-| corr_step_min, corr_step_max | 0.8 to 1.2 steps | tt, slow, fast | schematic | 0.9996 to 1.0004 steps | met |
+| corr_step_min, corr_step_max | 0.8 to 1.2 steps | tt, slow, fast | schematic | 0.9996 to 1.0003 steps | met |
 | serial_readout | 0 wrong bits | tt, slow, fast | logic in d_cosim, comparator schematic, trim_sdo after its kit buffer | 0 | met |
 
 The planted faults were all caught: vc_diode_wide (the cascode bias diode drawn at the cascode's own size) by
@@ -80,8 +82,8 @@ gain and the noise that the model takes) by preamp_gain, mean_round_down (the me
 half down) by logic_bench, core_unit_swap (a unit of segment 7 given to segment 3 in the layout script's
 placement) by the script's own centroid check, which stops the build, and first_ladder_row (the first drawing's
 ladder row, with its metal2 return to a star at the row's end and its vout tap on the current-carrying bus) by
-carry_dnl on the resistive extraction, which reads 1.59 LSB on it. The crossings of the ranges, run outside CI,
-are in doc/crossings.rst. signoff/pending lists what stays open, with the reasons.
+carry_dnl on the resistive extraction, which reads 1.50 to 1.77 LSB on it. The crossings of the ranges, run
+outside CI, are in doc/crossings.rst. signoff/pending lists what stays open, with the reasons.
 
 ## Set-up
 
@@ -106,27 +108,30 @@ kit's high-resistance wiring and runs its major-carry row at slow (doc/notes/cor
 
 ### CPU time
 
-Each run uses one ngspice thread. The times are minutes of one run in the CI run of commit b1e7265, taken from its run
-folders with the machine loaded at eight jobs or more on eight cores, so they stand for CPU minutes.
+Each run uses one ngspice thread. The times are minutes of one run in the CI run of commit 70e9d86, from the first
+to the last file written in each run folder, with the machine loaded at eight jobs or more on eight cores, so they
+stand for CPU minutes. That machine ran the whole of CI in 24.5 minutes, where an earlier one took 39 minutes for a
+run of about the same work, so absolute times compare only on one machine.
 
 | bench | what it runs | runs in `signoff run` | CPU per run |
 |---|---|---|---|
-| top | whole circuit with the trim logic in d_cosim: trim of segment 8, then codes 0, 1023, 512, 511, 512 (2.3 us); 0.5 ns and reltol 1e-4 at slow, 1 ns and 1e-3 elsewhere; the model's trim on the same netlist afterwards | 6 | 16 min at 1 ns (tt, fast and the seeds), 30 min at 0.5 ns (slow), with 0.5 min of model trim in the three runs without mismatch |
-| step | analog top through the clocked path: 0 to 1023, 1023 to 0, 511 to 512, and an 8 us hold of 1023 | 3 | 8.3 min |
-| linearity | model parameters from operating points of the extracted core, the comparator deck, the model's trim, carries on the core | 9 | 4.4 min (6.8 at most) |
-| linearity (liltrim_core_rc) | the same on the resistive extraction, without the untrimmed carries and the slopes | 3, and 3 for the fault | 5.5 min at tt and fast, 12 at slow |
-| yield | one model sample: leaf cells in one DC sweep, the comparator deck, the model's trim | 400 | 9 s |
-| comparator | preamplifier and latch, ramps up and down and small inputs after large ones, through kit resistors | 20 at slow, 1 at tt and fast | 1.1 min |
-| readout | full trim in d_cosim against a bench current DAC, real comparator, readout of segment 1 | 3 | 2.8 min |
-| power | analog top at 20 MHz with a changing code | 1 | 2.9 min |
-| flow | stock OpenROAD flow on the trim logic, two threads, and timing of each corner | 1 | 6.8 min (about 10 CPU min) |
+| top | whole circuit with the trim logic in d_cosim: trim of segment 8, then codes 0, 1023, 512, 511, 512 (2.3 us); 0.5 ns and reltol 1e-4 at slow, 1 ns and 1e-3 elsewhere; the model's trim on the same netlist afterwards | 6 | 9.2 to 10.1 min at 1 ns (tt, fast and the seeds), 17.1 min at 0.5 ns (slow) |
+| step | analog top through the clocked path: 0 to 1023, 1023 to 0, 511 to 512, and an 8 us hold of 1023 | 3 | 4.6 min |
+| linearity | model parameters from operating points of the extracted core, the comparator deck, the model's trim, carries on the core | 9 | 1.3 to 1.6 min, 3.5 at slow |
+| hold | model parameters and trim at 27 C and 1.8 V on the extracted core, carries at the run's temperature and supply | 12 | 0.5 to 1.5 min |
+| linearity (liltrim_core_rc) | the same on the resistive extraction, without the untrimmed carries and the slopes | 3, and 3 for the fault | 3.3 min at tt and fast, 7.4 at slow |
+| yield | one model sample at the row's conditions and at 27 C and 1.8 V: leaf cells in one DC sweep and the comparator deck at each, the model's trim at each, and the conversion with the held codes | 400 | 7.7 s (18 s at most) |
+| comparator | preamplifier and latch, ramps up and down and small inputs after large ones, through kit resistors | 20 at slow, 1 at tt and fast | 0.6 min |
+| readout | full trim in d_cosim against a bench current DAC, real comparator, readout of segment 1 | 3 | 1.1 min |
+| power | analog top at 20 MHz with a changing code | 1 | 1.6 min |
+| flow | stock OpenROAD flow on the trim logic, two threads, and timing of each corner | 1 | 3.2 min on two threads |
 | preamp | gain, time constant and .noise of the preamplifier | 6 | under 0.1 min |
 | corr_step | one segment's correction codes 28 to 40 on operating points | 3 | under 0.1 min |
-| headroom | array of leaf cells, segment 15 alone and at full scale | 2 | 0.1 min |
-| logic | logic bench around the model and the Icarus reset test | 1 | 0.2 min |
-| core_step | extracted core alone with drivers, bias and correction sources, 511 to 512 | 3 | 6.0 min |
+| headroom | array of leaf cells, segment 15 alone and at full scale | 2 | under 0.1 min |
+| logic | logic bench around the model and the Icarus reset test | 1 | 0.1 min |
+| core_step | extracted core alone with drivers, bias and correction sources, 511 to 512 | 3 | 2.8 to 3.3 min |
 
-About six minutes of each top run go to ngspice's expansion of the kit's device subcircuits, which grows faster
+A large part of each top run goes to ngspice's expansion of the kit's device subcircuits, which grows faster
 than the number of devices (doc/notes/top_bench_time.rst). Building, DRC, LVS and extraction of the core take
 about 3 CPU minutes, and its resistive extraction about 6 more, once for the configuration and once for its
 fault. The other faults rerun the preamp, logic and headroom benches, and core_unit_swap only the layout script.
