@@ -17,8 +17,8 @@ carries on transistors at the run's temperature and supply. held_carry_dnl runs 
 the same seed, once at the row's conditions and once at 27 C and 1.8 V. The model trims with the second set and
 converts with those codes under the first, and held_trim_yield counts the samples within 0.5 LSB at slow, 1.62 V
 and each temperature end. The two decks are alike apart from the header, so a sample's mismatch is drawn alike.
-The segment currents of one sample spread by the same pattern at -40 C and at 27 C (seed 1, slow, within 0.0007
-of each other in relative terms), which was checked once.
+The segment currents of one sample spread by the same pattern at -40 C and at 27 C (seed 1, slow: each segment's
+relative deviation from the mean agrees within 0.0009 at the two conditions), which was checked once.
 
 The fault
 ---------
