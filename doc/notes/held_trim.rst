@@ -54,6 +54,12 @@ and because MNC and MN3 are drawn alike and their drains sit within 10 mV of eac
 mirror's output conductance cancels in the ratio. The leg gates (about 32,000 um2) no longer load vb. The branch
 costs 12.5 uA.
 
+vbc's noise reaches the comparator through the legs of the segment under trim. A .noise of one segment at
+correction code 32 into a 1 kOhm kit resistor with the 2 pF MIM (fast corner, schematic, scratch deck, output noise
+from 100 Hz to 10 GHz) gave 59.5 and 70.1 uV at -40 and 105 C with the legs on vbc, against 60.8 and 71.1 uV with
+them on vb, so the branch adds no decision noise. The comparator_noise row's bench has no correction source and was
+not changed.
+
 The same scratch deck, with one segment at the trim level and one LSB cell as the unit reference, gave the
 correction current at code 32 in LSB at 1.62 V, and its largest change between 1.62 and 1.98 V:
 
