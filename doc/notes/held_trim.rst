@@ -95,5 +95,9 @@ On the built design (runs of ``signoff sim`` outside CI, before the CI run):
 | trim_yield                      | 200 of 200 at -40 C (worst 0.376 LSB) and at 105 C (worst 0.421 LSB)      |
 +---------------------------------+---------------------------------------------------------------------------+
 
+held_carry_dnl runs on the capacitance-only extraction. The wiring's share of a carry is held on the resistive
+extraction by liltrim_core_rc's carry_dnl, trimmed at the same temperature; a held trim on that extraction was
+not run.
+
 What is left moves segment 8's carry by +0.04 LSB at -40 C and -0.03 LSB at 105 C on transistors (slow). The CI
 run of commit 70e9d86 gave the same figures for both rows and for trim_yield.
