@@ -69,8 +69,8 @@ stored code is the mean of the two with every half rounded up, so the comparator
 28 clk cycles and all fifteen take 420.
 
 The correction legs take their gate from a diode of legs of the same geometry, fed from the bias that sets the
-unit sources, so a correction step stays a fixed fraction of a unit and a code found at one temperature and
-supply holds at the others.
+unit sources, so a correction step stays a fixed fraction of a unit and a code found at 27 C and 1.8 V holds
+over the temperature and supply range.
 
 Tester procedure
 ----------------
