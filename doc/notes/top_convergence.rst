@@ -101,3 +101,26 @@ the overhead cycles before the first trial, which the logic discards. At slow th
 the same, and the comparator output differed once, at the third falling edge, also in the overhead cycles. The
 model's trim on the same netlists puts segment 8's balance point at code 45.19 at tt, 43.61 at slow and 46.44 at
 fast, so no trial code lies closer to it than 0.19 step.
+
+With the correction legs on vbc
+-------------------------------
+
+The correction legs took their gate from vbc after that check (doc/notes/held_trim.rst), which moved segment 8's
+stored code from 45, 43 and 46 to 44 at every corner, so the check was run once more on the circuit of commit
+70e9d86 against that commit's CI run, with the same configuration outside the project.
+
++--------+---------------------------------+---------------------------------+
+| corner | CI run of 70e9d86               | step halved, reltol / 10        |
++========+=================================+=================================+
+| tt     | 44, 0.0462 LSB (1 ns, 1e-3)     | 44, 0.0464 LSB (0.5 ns, 1e-4)   |
++--------+---------------------------------+---------------------------------+
+| slow   | 44, 0.0042 LSB (0.5 ns, 1e-4)   | 44, 0.0043 LSB (0.25 ns, 1e-5)  |
++--------+---------------------------------+---------------------------------+
+| fast   | 44, 0.0853 LSB (1 ns, 1e-3)     | 44, 0.0853 LSB (0.5 ns, 1e-4)   |
++--------+---------------------------------+---------------------------------+
+
+At tt and slow the trace of trial codes, input orders and comparator outputs was the same at every falling edge.
+At fast the trial codes and input orders were the same, and the comparator output differed once, at the second
+falling edge, in the overhead cycles before the first trial, which the logic discards. The model's trim on the
+same netlists puts the balance point at code 44.51 at tt, 44.29 at slow and 44.69 at fast, so no trial code lies
+closer to it than 0.29 step.
