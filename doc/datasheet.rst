@@ -43,7 +43,11 @@ Pins
      - static correction codes used in normal mode; segment k takes trim_code[6k-1:6k-6], MSB at 6k-1
    * - ibias
      - in
-     - 25 uA drawn out of the pin by the bench bias current sink
+     - 25 uA drawn out of the pin by the bench bias current sink. The pin sits at 0.333 V at slow, 0.616 V at tt
+       and 0.919 V at fast. 0.333 V is also its lowest with each corner's process and passives taken at both ends
+       of -40 to 105 C and of 1.62 to 1.98 V, so the sink must hold 25 uA down to 0.33 V; one that needs more,
+       such as a cascoded mirror, takes less at slow and lowers full scale (operating points of the bias
+       schematic with the bench sink, a run of commit 4ec1977 outside CI)
    * - vout
      - out
      - 0 to 0.8 V at typical, 1 kOhm source resistance, 2 pF load
@@ -236,33 +240,36 @@ transistor benches. Where a row runs with mismatch, the range over its samples i
      - 72.9 to 76.9
      - model, static transfer
      - met
-   * - segment_trim
+   * - segment_trim; the bench weakens bit 5 of segment 8's correction source to 0.605 of its mobility, so that
+       its code lies about 12 steps above 32 (44 at each corner)
      - 0.3 LSB
      - 0.046
      - 0.004
      - 0.085
-     - whole circuit, extracted
+     - whole circuit, extracted; as built, segment 8 trims near 32: codes 32, 31 and 32, trim error 0.113, 0.097
+       and 0.072 LSB (the bench without the weakening, a run of commit 4ec1977 outside CI)
      - met
-   * - function_typical (3 seeds)
+   * - function_typical (3 seeds), with segment 8 weakened as in segment_trim
      - 0.5 LSB
      - 0.051 to 0.081
      -
      -
-     - whole circuit, extracted
+     - whole circuit, extracted; as built, codes 32, 30 and 32 and 0.024 to 0.106 LSB (the run of segment_trim)
      - met
-   * - function
+   * - function, with segment 8 weakened as in segment_trim
      - 0.5 LSB
      - 0.046
      - 0.004
      - 0.085
-     - whole circuit, extracted
+     - whole circuit, extracted; as built, 0.113, 0.097 and 0.072 LSB (the run of segment_trim)
      - met
-   * - model_codes, stored codes of segment 8, model against logic
+   * - model_codes, stored codes of segment 8, model against logic, with segment 8 weakened as in segment_trim
      - 1 step
      - 0 (44)
      - 0 (44)
      - 0 (44)
-     - whole circuit, extracted, and model on the same netlist
+     - whole circuit, extracted, and model on the same netlist; as built, the logic stores 32, 31 and 32 and the
+       model 31, 31 and 32 (the run of segment_trim)
      - met
    * - comparator_offset, sigma of 20 seeds
      - 1.2 mV
@@ -414,7 +421,9 @@ Comparator decisions on the slow ramps up and down at tt without mismatch, schem
 
 .. image:: images/step_carry.png
 
-The 511 to 512 step at each corner through the clocked path into 2 pF, extracted core.
+The 511 to 512 step at each corner through the clocked path into 2 pF, extracted core. At slow the output
+overshoots its final level by 0.27 LSB about 5 ns after the clock edge and stays within the 0.5 LSB band from
+2.8 ns on; the step bench run alone at slow on commit 4ec1977, outside CI, read the same 2.8 ns and 0.27 LSB.
 
 .. image:: images/step_full.png
 

@@ -6,7 +6,7 @@ second reading of the plan added cases 10 to 13. Nothing was simulated in either
 the review of the first cut, which read its netlists, benches and pending list, a CI run of it and a trace of the
 trim at slow. Cases 28 to 43 come from the review of the built specification, which extracted the drawn core with
 its wiring's resistance, ran DC carries and trims on it, solved that network against the linearity bench's method
-and ran tester sequences against the logic in Icarus. Case 44 comes from a trim held over temperature. The table keeps each failing case, its severity, the fix taken and the test or run that covers it.
+and ran tester sequences against the logic in Icarus. Case 44 comes from a trim held over temperature, and case 45 from runs of the circuit as built. The table keeps each failing case, its severity, the fix taken and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -346,3 +346,9 @@ and ran tester sequences against the logic in Icarus. Case 44 comes from a trim 
      - blocks trim_yield
      - Leg gates from a diode of leg geometry.
      - held_carry_dnl, held_trim_yield
+   * - 45
+     - The datasheet gave segment 8's codes and trim errors from the top bench, which weakens bit 5 of its
+       correction source, as the circuit's.
+     - minor
+     - Each row names the weakening and the codes as built.
+     - top bench without the weakening

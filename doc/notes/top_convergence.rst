@@ -124,3 +124,31 @@ At fast the trial codes and input orders were the same, and the comparator outpu
 falling edge, in the overhead cycles before the first trial, which the logic discards. The model's trim on the
 same netlists puts the balance point at code 44.51 at tt, 44.29 at slow and 44.69 at fast, so no trial code lies
 closer to it than 0.29 step.
+
+The circuit as built
+--------------------
+
+The bench weakens bit 5 of segment 8's correction source so that a dead comparator or a logic that stores nothing
+misses the rows. The circuit without that weakening was run once too, on commit 4ec1977, through ``signoff sim``
+from a copy of the project with the four alter lines taken out of the bench and out of the model's trim in
+tb/linearity.tcl, at tt, slow and fast without mismatch and at tt with seeds 1 to 4. Each corner without mismatch
+was run again with its step halved and its reltol divided by ten.
+
++--------+---------------------------------+---------------------------------+-----------+----------+
+| corner | bench settings                  | step halved, reltol / 10        | model     | balance  |
++========+=================================+=================================+===========+==========+
+| tt     | 32, 0.1128 LSB (1 ns, 1e-3)     | 32, 0.1127 LSB (0.5 ns, 1e-4)   | 31        | 31.89    |
++--------+---------------------------------+---------------------------------+-----------+----------+
+| slow   | 31, 0.0972 LSB (0.5 ns, 1e-4)   | 31, 0.0972 LSB (0.25 ns, 1e-5)  | 31        | 31.67    |
++--------+---------------------------------+---------------------------------+-----------+----------+
+| fast   | 32, 0.0719 LSB (1 ns, 1e-3)     | 32, 0.0718 LSB (0.5 ns, 1e-4)   | 32        | 32.07    |
++--------+---------------------------------+---------------------------------+-----------+----------+
+
+The trial codes and input orders were the same in both settings at every corner, and so were the comparator
+outputs at tt and slow. At fast the comparator output differed twice, at the second falling edge, in the overhead
+cycles before the first trial, and at the first strobe of the swapped search's trial 48, which the logic
+discards. The model's balance point lies 0.11 step from trial code 32 at tt and 0.07 step at fast, about 21 and
+12 uV at the comparator, under its noise, so on silicon a part of this kind stores 31 or 32 at random there; the
+simulator's decision holds in both settings. At tt the model stores 31 where the logic stores 32, a difference
+that model_codes allows. With mismatch at tt the logic stored 32, 30, 32 and 31 for seeds 1 to 4 and the carry
+read 0.106, 0.046, 0.024 and 0.185 LSB; those runs were not repeated at the finer setting.

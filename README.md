@@ -47,9 +47,9 @@ doc/datasheet.rst has the same table with the curves.
 | model_agreement | at most 0.15 LSB | tt, slow, fast, 3 seeds each | model against the extracted core | 0.002 to 0.058 LSB | met |
 | untrimmed_dnl | reported | tt, slow, fast, 3 seeds each | core extracted | 0.282 to 0.699 LSB | reported |
 | sfdr (stretch) | at least 66 dB | tt, slow, fast, 3 seeds each | trimmed model, static transfer | 72.9 to 76.9 dB | met |
-| segment_trim | at most 0.3 LSB | tt, slow, fast | whole circuit, core extracted | tt 0.046, slow 0.004, fast 0.085 LSB (code 44 at each) | met |
-| function_typical | at most 0.5 LSB | tt, 3 seeds | whole circuit, core extracted | 0.051 to 0.081 LSB | met |
-| function | at most 0.5 LSB | tt, slow, fast | whole circuit, core extracted | 0.004 to 0.085 LSB | met |
+| segment_trim | at most 0.3 LSB | tt, slow, fast | whole circuit, core extracted, with bit 5 of segment 8's correction source weakened to 0.605 of its mobility so that its code lies about 12 steps above 32 | tt 0.046, slow 0.004, fast 0.085 LSB (code 44 at each); as built, segment 8 trims near 32: codes 32, 31 and 32, 0.113, 0.097 and 0.072 LSB (the bench without the weakening, a run of commit 4ec1977 outside CI) | met |
+| function_typical | at most 0.5 LSB | tt, 3 seeds | whole circuit, core extracted, segment 8 weakened as in segment_trim | 0.051 to 0.081 LSB; as built, codes 32, 30 and 32 and 0.024 to 0.106 LSB (the run of segment_trim) | met |
+| function | at most 0.5 LSB | tt, slow, fast | whole circuit, core extracted, segment 8 weakened as in segment_trim | 0.004 to 0.085 LSB; as built, 0.072 to 0.113 LSB (the run of segment_trim) | met |
 | comparator_offset | sigma at most 1.2 mV | slow, 20 seeds | schematic | 0.531 mV | met |
 | trim_yield | at least 0.95 | slow at -40 C and 105 C, 200 samples each | model, mismatch and noise from leaf schematics | 1.00 at both (worst carry DNL of any sample 0.376 LSB at -40 C and 0.421 LSB at 105 C) | met |
 | settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 1.9, slow 2.8, fast 2.4 ns | met |
@@ -68,7 +68,7 @@ The project's own rows, from the same run:
 | held_trim_yield | at least 0.95 | slow at -40 C and 105 C, 200 samples each | model trimmed at 27 C and 1.8 V and converting at the row's conditions, parameters of both from leaf schematics at the same seed | 1.00 at both (worst 0.394 LSB at -40 C and 0.441 LSB at 105 C) | met |
 | full_rise_settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 29.9, slow 38.4, fast 26.9 ns | met (missed at two crossings, pending) |
 | full_fall_settling | at most 40 ns | tt, slow, fast | analog top, core extracted | tt 21.3, slow 24.6, fast 18.8 ns | met |
-| model_codes | at most 1 step | tt, slow, fast | segment 8's code stored by the logic on transistors against the model's on the same circuit | 0 at every corner (code 44 at each) | met |
+| model_codes | at most 1 step | tt, slow, fast | segment 8's code stored by the logic on transistors against the model's on the same circuit, segment 8 weakened as in segment_trim | 0 at every corner (code 44 at each); as built, the logic stores 32, 31 and 32 and the model 31, 31 and 32 (the run of segment_trim) | met |
 | comparator_memory | at most 0.02 mV | tt, slow, fast | schematic | tt 0.0045, slow 0.0041, fast 0.0156 mV | met |
 | preamp_gain | at least 12 | tt, slow, fast at -40 C and 105 C | schematic | 14.3 to 21.7 | met |
 | preamp_tau | at most 7 ns | tt, slow, fast at -40 C and 105 C | schematic | 4.74 to 6.28 ns | met |
@@ -95,10 +95,10 @@ make test
 ```
 
 `make` builds the xschem netlists, the d_cosim library of the trim logic and the drawn core (Magic), then runs
-the whole circuit at typical through `signoff sim` and prints its figures (the trimmed code of segment 8, the trim
-error and the 511 to 512 DNL). It takes about 12 minutes. `make test` runs the unit tests of the measurement code
-(`tests: N passed, 0 failed`), the logic bench around the model and the reset test of the synthesised logic in
-Icarus, `signoff run` on every configuration in signoff/ at once (each log is printed whole afterwards, and its last
+the whole circuit at typical through `signoff sim` and prints its figures (the trimmed code of segment 8, 44 with
+the bench's weakening of its correction bit 5, the trim error and the 511 to 512 DNL). It takes about 12 minutes.
+`make test` runs the unit tests of the measurement code (`tests: N passed, 0 failed`), the logic bench around the
+model and the reset test of the synthesised logic in Icarus, `signoff run` on every configuration in signoff/ at once (each log is printed whole afterwards, and its last
 line is its verdict), draws the datasheet's curves from that run into build/plots, and prints the open items of
 signoff/pending. `bash .ci/run`
 installs the Debian packages that the project uses (make, tcl, gnuplot-nox), checks that the tools are there and
@@ -115,7 +115,7 @@ run of about the same work, so absolute times compare only on one machine.
 
 | bench | what it runs | runs in `signoff run` | CPU per run |
 |---|---|---|---|
-| top | whole circuit with the trim logic in d_cosim: trim of segment 8, then codes 0, 1023, 512, 511, 512 (2.3 us); 0.5 ns and reltol 1e-4 at slow, 1 ns and 1e-3 elsewhere; the model's trim on the same netlist afterwards | 6 | 9.2 to 10.1 min at 1 ns (tt, fast and the seeds), 17.1 min at 0.5 ns (slow) |
+| top | whole circuit with the trim logic in d_cosim: trim of segment 8, with bit 5 of its correction source weakened to 0.605 of its mobility so that its code lies about 12 steps above 32 (the circuit as built trims it near 32), then codes 0, 1023, 512, 511, 512 (2.3 us); 0.5 ns and reltol 1e-4 at slow, 1 ns and 1e-3 elsewhere; the model's trim on the same netlist afterwards | 6 | 9.2 to 10.1 min at 1 ns (tt, fast and the seeds), 17.1 min at 0.5 ns (slow) |
 | step | analog top through the clocked path: 0 to 1023, 1023 to 0, 511 to 512, and an 8 us hold of 1023 | 3 | 4.6 min |
 | linearity | model parameters from operating points of the extracted core, the comparator deck, the model's trim, carries on the core | 9 | 1.3 to 1.6 min, 3.5 at slow |
 | hold | model parameters and trim at 27 C and 1.8 V on the extracted core, carries at the run's temperature and supply | 12 | 0.5 to 1.5 min |
