@@ -183,8 +183,8 @@ Performance
 Every figure below comes from the CI run of commit 3e69267 (``bash .ci/run`` on a clean clone, 25.2 minutes on
 eight cores) unless its row names another run. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
 passives high) and fast (ff, 1.98 V, 105 C, passives low), and a row that names other temperatures or supplies
-runs at each of them. "Extracted" means the drawn core extracted by Magic (capacitance only) with every other block as its schematic, and "extracted rc" the same core
-extracted with its wiring's resistance; "model" means the real-number model with its parameters from that run's
+runs at each of them. "Extracted" means the drawn core extracted by Magic (capacitance only) with every other
+block as its schematic, and "extracted rc" the same core extracted with its wiring's resistance; "model" means the real-number model with its parameters from that run's
 transistor benches. Where a row runs with mismatch, the range over its samples is given.
 
 .. list-table::

@@ -31,15 +31,15 @@ gives the pins, the operation and the tester's procedure.
 
 Figures from the CI run of commit 3e69267 (`bash .ci/run` on a clean clone with the sign-off's three configurations
 run at once, 25.2 minutes on eight cores); every figure of its three configurations equals that of the CI run of
-commit 70e9d86, on the same circuit. In the macro's configuration the core is the extracted
-layout (capacitance only) in every bench that includes it, and every other block is its schematic; the headroom
-and yield benches build their arrays from the leaf schematics. The model's parameters come from transistor benches
-of the same run, at the same corner and seed. `signoff run signoff/liltrim.toml` ended SIGNOFF PASS with every
-spec item met and every planted fault caught. `signoff run signoff/liltrim_core.toml` ended SIGNOFF PASS (zero DRC
-errors in KLayout's deck and Magic's full rules, an LVS match, 0.152 mm2), and so did `signoff run
-signoff/liltrim_core_rc.toml`, which holds the major carries on the core extracted with its wiring's resistance.
-Each corner runs at its own temperature (tt 27 C, slow -40 C, fast 105 C) unless the row names others.
-doc/datasheet.rst has the same table with the curves.
+commit 70e9d86, on the same circuit. In the macro's configuration the core is the extracted layout (capacitance
+only) in every bench that includes it, and every other block is its schematic; the headroom and yield benches build
+their arrays from the leaf schematics. The model's parameters come from transistor benches of the same run, at the
+same corner and seed. `signoff run signoff/liltrim.toml` ended SIGNOFF PASS with every spec item met and every
+planted fault caught. `signoff run signoff/liltrim_core.toml` ended SIGNOFF PASS (zero DRC errors in KLayout's deck
+and Magic's full rules, an LVS match, 0.152 mm2), and so did `signoff run signoff/liltrim_core_rc.toml`, which
+holds the major carries on the core extracted with its wiring's resistance. Each corner runs at its own temperature
+(tt 27 C, slow -40 C, fast 105 C) unless the row names others. doc/datasheet.rst has the same table with the
+curves.
 
 | row | limit | corners | source | value | status |
 |---|---|---|---|---|---|
@@ -95,17 +95,17 @@ make
 make test
 ```
 
-`make` builds the xschem netlists, the d_cosim library of the trim logic and the drawn core (Magic), then runs
-the whole circuit at typical through `signoff sim` and prints its figures (the trimmed code of segment 8, 44 with
-the bench's weakening of its correction bit 5, the trim error and the 511 to 512 DNL). It takes about 12 minutes.
-`make test` runs the unit tests of the measurement code (`tests: N passed, 0 failed`), the logic bench around the
-model and the reset test of the synthesised logic in Icarus, `signoff run` on every configuration in signoff/ at once (each log is printed whole afterwards, and its last
-line is its verdict), draws the datasheet's curves from that run into build/plots, and prints the open items of
-signoff/pending. `bash .ci/run`
-installs the Debian packages that the project uses (make, tcl, gnuplot-nox), checks that the tools are there and
-runs `make test` with an empty home folder. `make crossings` runs the shortest bench of each block at the
-crossings of the specification's ranges (doc/crossings.rst), and `make core-rc-high` extracts the core with the
-kit's high-resistance wiring and runs its major-carry row at slow (doc/notes/core_rc.rst); neither is part of CI.
+`make` builds the xschem netlists, the d_cosim library of the trim logic and the drawn core (Magic), then runs the
+whole circuit at typical through `signoff sim` and prints its figures (the trimmed code of segment 8, 44 with the
+bench's weakening of its correction bit 5, the trim error and the 511 to 512 DNL). It takes about 12 minutes. `make
+test` runs the unit tests of the measurement code (`tests: N passed, 0 failed`), the logic bench around the model
+and the reset test of the synthesised logic in Icarus, `signoff run` on every configuration in signoff/ at once
+(each log is printed whole afterwards, and its last line is its verdict), draws the datasheet's curves from that
+run into build/plots, and prints the open items of signoff/pending. `bash .ci/run` installs the Debian packages
+that the project uses (make, tcl, gnuplot-nox), checks that the tools are there and runs `make test` with an empty
+home folder. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges
+(doc/crossings.rst), and `make core-rc-high` extracts the core with the kit's high-resistance wiring and runs its
+major-carry row at slow (doc/notes/core_rc.rst); neither is part of CI.
 
 ### CPU time
 
