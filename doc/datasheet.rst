@@ -60,7 +60,9 @@ Normal operation
 
 With test_mode low the decoder steers the segments from code[9:6] and the LSB cells from code[5:0], the
 correction sources take trim_code, and the comparator and replica ladder are idle. test_mode alone selects
-trim_code, so normal mode never depends on the state of the trim logic.
+trim_code, so normal mode never depends on the state of the trim logic. After power-up the output reads low, by up
+to 8 LSB for each segment that is on (64 LSB at code 512), until 20 us after vdd reaches 1.62 V, while the gate of
+the correction legs comes up (run at 27 C and 1.8 V only).
 
 Trim
 ----
@@ -79,8 +81,12 @@ over the temperature and supply range.
 Tester procedure
 ----------------
 
-1. Hold the part at 27 C and vdd at 1.8 V. Power up with clk running at 20 MHz and hold test_mode low for at least
-   three clk cycles with trim_start low, because a part powered up in test mode starts with unknown state.
+1. Hold the part at 27 C and vdd at 1.8 V. Power up with clk running at 20 MHz and with test_mode and trim_start
+   low, and keep both low for at least 20 us (400 clk cycles) after vdd reaches 1.62 V, for any supply ramp from
+   10 ns to 100 us; the fastest ramp needs the longest wait. Until then the gate of the correction legs is still
+   coming up, so every segment reads up to 8 LSB low and a trim stores 63 for the segments that it searches
+   first. The wait also gives the three clk cycles with test_mode and trim_start low after which the logic's
+   state is known.
 2. Set code[9:6] to 0, then raise test_mode and trim_start in either order, in the same cycle or apart. Hold
    code[9:6] until the trim begins, on edge 3 of the count below.
 3. Watch trim_sdo, which stays low during the trim. It sends a start bit of 1 on edge 423.
@@ -95,6 +101,11 @@ The codes found at 27 C and 1.8 V hold over the whole temperature and supply ran
 and fast at -40 and 105 C and at 1.62 and 1.98 V (held_carry_dnl, extracted core), and every one of 200 model
 samples with mismatch trimmed so stayed within 0.5 LSB at slow and 1.62 V at both temperature ends, the worst at
 0.441 LSB (held_trim_yield). A trim at another temperature or supply was not run.
+
+The wait of step 1 rests on a power-up from zero at code 512 with tt, ss and ff transistors at 27 C and 1.8 V and
+ramps of 10 ns, 10 us, 30 us and 100 us: the output stayed within 0.5 LSB of its level from at most 14.4 us after
+vdd reached 1.62 V, with the 10 ns ramp at ss (extracted core, a run of commit a89beca outside CI; note "Power-up
+wait before a trim").
 
 Edges are the rising edges of clk, and edge 1 is the first edge that finds test_mode and trim_start both high. An
 edge finds a pin high when the pin rose at least 5 ns before it. A rise closer to the edge can be found one edge
@@ -175,7 +186,8 @@ runs the synthesised netlist from power-up:
      - The search stops at 0 or 63 and never wraps. The readout shows 0 or 63 for that segment.
    * - power-up with test_mode already high
      - The state is unknown until test_mode has been low for three clk cycles with trim_start low, after which
-       every output is known and a trim runs normally.
+       every output is known and the logic runs a trim normally. A trim started before the wait of step 1 has
+       passed stores wrong codes.
 
 Performance
 -----------

@@ -1,12 +1,14 @@
 Design review
 =============
 
-The plan was reviewed against the requirements and the plan alone, by working concrete cases through it. A
-second reading of the plan added cases 10 to 13. Nothing was simulated in either review. Cases 14 to 21 come from
-the review of the first cut, which read its netlists, benches and pending list, a CI run of it and a trace of the
-trim at slow. Cases 28 to 43 come from the review of the built specification, which extracted the drawn core with
-its wiring's resistance, ran DC carries and trims on it, solved that network against the linearity bench's method
-and ran tester sequences against the logic in Icarus. Case 44 comes from a trim held over temperature, and case 45 from runs of the circuit as built. The table keeps each failing case, its severity, the fix taken and the test or run that covers it.
+The plan was reviewed against the requirements and the plan alone, by working concrete cases through it. A second
+reading of the plan added cases 10 to 13. Nothing was simulated in either review. Cases 14 to 21 come from the
+review of the first cut, which read its netlists, benches and pending list, a CI run of it and a trace of the trim
+at slow. Cases 28 to 43 come from the review of the built specification, which extracted the drawn core with its
+wiring's resistance, ran DC carries and trims on it, solved that network against the linearity bench's method and
+ran tester sequences against the logic in Icarus. Case 44 comes from a trim held over temperature, case 45 from runs
+of the circuit as built, and case 46 from a power-up from zero. The table keeps each failing case, its severity, the
+fix taken and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -352,3 +354,9 @@ and ran tester sequences against the logic in Icarus. Case 44 comes from a trim 
      - minor
      - Each row names the weakening and the codes as built.
      - top bench without the weakening
+   * - 46
+     - A trim three clk cycles after a fast power-up, before the correction legs' gate is up (14 us), stores
+       63 for the first segments.
+     - blocks the tester's procedure
+     - Wait 20 us after vdd reaches 1.62 V.
+     - power-up runs outside CI
