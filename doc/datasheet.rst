@@ -97,7 +97,7 @@ Tester procedure
    lower test_mode. From then on the part converts with trim_code, whatever the state of the logic.
 
 The codes found at 27 C and 1.8 V hold over the whole temperature and supply range. In the CI run of commit
-3e69267, codes found by the model at 27 C and 1.8 V and held left the major carries within 0.217 LSB at tt, slow
+e38c1c1, codes found by the model at 27 C and 1.8 V and held left the major carries within 0.217 LSB at tt, slow
 and fast at -40 and 105 C and at 1.62 and 1.98 V (held_carry_dnl, extracted core), and every one of 200 model
 samples with mismatch trimmed so stayed within 0.5 LSB at slow and 1.62 V at both temperature ends, the worst at
 0.441 LSB (held_trim_yield). A trim at another temperature or supply was not run.
@@ -192,7 +192,7 @@ runs the synthesised netlist from power-up:
 Performance
 -----------
 
-Every figure below comes from the CI run of commit 3e69267 (``bash .ci/run`` on a clean clone, 25.2 minutes on
+Every figure below comes from the CI run of commit e38c1c1 (``bash .ci/run`` on a clean clone, 19.8 minutes on
 eight cores) unless its row names another run. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
 passives high) and fast (ff, 1.98 V, 105 C, passives low), and a row that names other temperatures or supplies
 runs at each of them. "Extracted" means the drawn core extracted by Magic (capacitance only) with every other
@@ -417,7 +417,7 @@ with the passives high, where it takes 57.4 ns at 1.62 V and 40.9 ns at 1.98 V (
 Curves
 ------
 
-Each curve is drawn by doc/plot_figures.tcl (``make plots``) from the run folders of the CI run of commit 3e69267.
+Each curve is drawn by doc/plot_figures.tcl (``make plots``) from the run folders of the CI run of commit e38c1c1.
 
 .. image:: images/carry_dnl.png
 

@@ -29,9 +29,9 @@ gives the pins, the operation and the tester's procedure.
 
 ## Results
 
-Figures from the CI run of commit 3e69267 (`bash .ci/run` on a clean clone with the sign-off's three configurations
-run at once, 25.2 minutes on eight cores); every figure of its three configurations equals that of the CI run of
-commit 70e9d86, on the same circuit. In the macro's configuration the core is the extracted layout (capacitance
+Figures from the CI run of commit e38c1c1 (`bash .ci/run` on a clean clone with the sign-off's three configurations
+run at once, 19.8 minutes on eight cores); every figure in the tables below equals that of the CI run of commit
+3e69267, on the same circuit. In the macro's configuration the core is the extracted layout (capacitance
 only) in every bench that includes it, and every other block is its schematic; the headroom and yield benches build
 their arrays from the leaf schematics. The model's parameters come from transistor benches of the same run, at the
 same corner and seed. `signoff run signoff/liltrim.toml` ended SIGNOFF PASS with every spec item met and every
