@@ -83,10 +83,9 @@ Tester procedure
 
 1. Hold the part at 27 C and vdd at 1.8 V. Power up with clk running at 20 MHz and with test_mode and trim_start
    low, and keep both low for at least 20 us (400 clk cycles) after vdd reaches 1.62 V, for any supply ramp from
-   10 ns to 100 us; the fastest ramp needs the longest wait. Until then the gate of the correction legs is still
-   coming up, so every segment reads up to 8 LSB low and a trim stores 63 for the segments that it searches
-   first. The wait also gives the three clk cycles with test_mode and trim_start low after which the logic's
-   state is known.
+   10 ns to 100 us; the fastest ramp needs the longest wait. Until then the output reads low (see Normal
+   operation) and a trim stores 63 for the segments that it searches first. The wait also gives the three clk
+   cycles with test_mode and trim_start low after which the logic's state is known.
 2. Set code[9:6] to 0, then raise test_mode and trim_start in either order, in the same cycle or apart. Hold
    code[9:6] until the trim begins, on edge 3 of the count below.
 3. Watch trim_sdo, which stays low during the trim. It sends a start bit of 1 on edge 423.
@@ -192,12 +191,13 @@ runs the synthesised netlist from power-up:
 Performance
 -----------
 
-Every figure below comes from the CI run of commit e38c1c1 (``bash .ci/run`` on a clean clone, 19.8 minutes on
-eight cores) unless its row names another run. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
-passives high) and fast (ff, 1.98 V, 105 C, passives low), and a row that names other temperatures or supplies
-runs at each of them. "Extracted" means the drawn core extracted by Magic (capacitance only) with every other
-block as its schematic, and "extracted rc" the same core extracted with its wiring's resistance; "model" means the real-number model with its parameters from that run's
-transistor benches. Where a row runs with mismatch, the range over its samples is given.
+Every figure below comes from the CI run of commit e38c1c1 (``bash .ci/run`` on a clean clone, 19.8 minutes on eight
+cores) unless its row names another run. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high)
+and fast (ff, 1.98 V, 105 C, passives low), and a row that names other temperatures or supplies runs at each of
+them. "Extracted" means the drawn core extracted by Magic (capacitance only) with every other block as its
+schematic, and "extracted rc" the same core extracted with its wiring's resistance; "model" means the real-number
+model with its parameters from that run's transistor benches. Where a row runs with mismatch, the range over its
+samples is given.
 
 .. list-table::
    :header-rows: 1
